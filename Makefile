@@ -1,0 +1,25 @@
+# ============================================================================
+# Makefile  Ortrip build, simulation and checks
+# ============================================================================
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS    := ortrip_bias ortrip_error_amp ortrip_sum_amp ortrip_ff_amp ortrip_pass
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+# xschem needs a writable $HOME/.xschem, so it gets one of its own in build/.
+XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x \
+          --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: netlist
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem build/home/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }

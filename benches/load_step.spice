@@ -1,0 +1,27 @@
+* ortrip load step bench
+* ============================================================================
+* load_step.spice  0.1 to 25 mA and back, 10 ns edges
+* ============================================================================
+.include $ROOT/benches/board.spice
+.include $ROOT/spice/ortrip_core.spice
+.include $ROOT/spice/ortrip.spice
+
+xboard  supply vin vout vsns refsrc vref 0 ortrip_board
+xdut    vin 0 vref vout vsns ortrip
+
+vsupply supply 0 {vdd}
+vref    refsrc 0 0.6
+iload   vout 0 pwl(0 0.1m 5u 0.1m 5.01u 25m 55u 25m 55.01u 0.1m 105u 0.1m)
+
+.control
+save v(vout)
+tran 10n 105u
+meas tran up_before   avg v(vout) from=4u  to=5u
+meas tran up_min      min v(vout) from=5u  to=55u
+meas tran up_max      max v(vout) from=5u  to=55u
+meas tran down_before avg v(vout) from=54u to=55u
+meas tran down_min    min v(vout) from=55u to=105u
+meas tran down_max    max v(vout) from=55u to=105u
+print up_before up_min up_max down_before down_min down_max > load_step.rec
+.endc
+.end

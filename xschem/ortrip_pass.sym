@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2
+* ============================================================================
+* ortrip_pass.sym  Pass device symbol
+* ============================================================================
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VIN dir=inout}
+B 5 -42.5 -2.5 -37.5 2.5 {name=G dir=in}
+B 5 -2.5 37.5 2.5 42.5 {name=VOUT dir=inout}
+B 5 37.5 37.5 42.5 42.5 {name=VSS dir=inout}
+T {VIN} 5 -35 0 0 0.15 0.15 {}
+T {G} -35 -5 0 0 0.15 0.15 {}
+T {VOUT} 5 25 0 0 0.15 0.15 {}
+T {VSS} 20 25 0 0 0.15 0.15 {}
+T {@symname} -30 -15 0 0 0.2 0.2 {}
+T {@name} -30 5 0 0 0.2 0.2 {}

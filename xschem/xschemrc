@@ -1,0 +1,5 @@
+# ============================================================================
+# xschemrc  Ortrip leaf cells on the SG13G2 kit
+# ============================================================================
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
