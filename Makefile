@@ -19,6 +19,17 @@ XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x \
 .PHONY: netlist
 netlist: $(NETLISTS)
 
+# ----------------------------------------------------------------------------
+# Operating point hints, remade by hand after a cell changes much
+# ----------------------------------------------------------------------------
+DUMPS := build/signoff/ophint.sim.opdump/spec/opdump
+
+.PHONY: ophint
+ophint: $(NETLISTS)
+	signoff sim benches/ophint.toml opdump --corner typical --at vdd=1.8,3.3
+	tclsh benches/ophint.tcl $(DUMPS)/typical_vdd_1.8/opdump.txt \
+	    $(DUMPS)/typical_vdd_3.3/opdump.txt > benches/ophint.spice
+
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem build/home/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<

@@ -5,6 +5,7 @@
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
+.include $ROOT/benches/ophint.spice
 
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip
@@ -14,6 +15,11 @@ vref    refsrc 0 0.6
 iload   vout 0 pwl(0 0.1m 5u 0.1m 5.01u 25m 55u 25m 55.01u 0.1m 105u 0.1m)
 
 .control
+* a plain start fails at the cold corners, so a 300 us pseudo-transient from
+* zero (the soft-start included) is the fallback after the hints
+optran 1 1 1 100n 300u 0
+op
+print v(vout) v(xdut.xopen.ramp) > load_step.op
 save v(vout)
 tran 10n 105u
 meas tran up_before   avg v(vout) from=4u  to=5u

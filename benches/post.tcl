@@ -45,6 +45,15 @@ proc post::need {record names} {
     return $result
 }
 
+# The operating point a deck starts from must be the regulated one.
+proc post::operating_point {folder bench} {
+    variable target
+    lassign [need [values [file join $folder $bench.op]] {v(vout) v(xdut.xopen.ramp)}] vout ramp
+    if {abs($vout - $target) > 0.02 * $target || $ramp < 0.9} {
+        error "operating point is not the regulated state: VOUT $vout V, RAMP $ramp V"
+    }
+}
+
 proc post::highest {values} {
     set negated {}
     foreach value $values { lappend negated [expr {-$value}] }
@@ -63,15 +72,16 @@ proc post::function {folder} {
 }
 
 proc post::regulation {folder} {
+    operating_point $folder regulation
     variable target
     set table [measure::read_table [file join $folder regulation.dat] \
-        {i-sweep v(vout) v(vin) v(xdut.xopen.g) v(xdut.xopen.ve) v(xdut.xopen.xerror.vcm)}]
+        {i-sweep v(vout) v(vin) v(xdut.g) v(xdut.xopen.ve) v(xdut.xopen.xerror.vcm)}]
     set errors {}
     set offsets {}
     set vsg {}
     set vsd {}
     foreach vout [dict get $table v(vout)] vin [dict get $table v(vin)] \
-            gate [dict get $table v(xdut.xopen.g)] ve [dict get $table v(xdut.xopen.ve)] \
+            gate [dict get $table v(xdut.g)] ve [dict get $table v(xdut.xopen.ve)] \
             vcm [dict get $table v(xdut.xopen.xerror.vcm)] {
         lappend errors [measure::error_pct $vout $target]
         lappend offsets [expr {1000.0 * ($ve - $vcm)}]
@@ -88,6 +98,7 @@ proc post::regulation {folder} {
 }
 
 proc post::load_step {folder} {
+    operating_point $folder load_step
     set record [values [file join $folder load_step.rec]]
     lassign [need $record {up_before up_min up_max down_before down_min down_max}] \
         up_before up_min up_max down_before down_min down_max
@@ -100,6 +111,7 @@ proc post::load_step {folder} {
 }
 
 proc post::psr {folder} {
+    operating_point $folder psr
     set record [values [file join $folder psr.rec]]
     lassign [need $record {ac_vin_1mhz ac_vout_1mhz ac_vin_10mhz ac_vout_10mhz
         ac_g_phase_1mhz ac_g_ratio_1mhz ac_input_1mhz tran_t0_1mhz tran_t0_10mhz}] \
@@ -131,6 +143,7 @@ proc post::load_name {load} {
 }
 
 proc post::stb_loop {folder} {
+    operating_point $folder stb_loop
     set margins {}
     foreach load {0.1m 1m 10m 25m} {
         lassign [measure::tian_record [file join $folder loop_$load.dat] loop] f re im
@@ -144,6 +157,7 @@ proc post::stb_loop {folder} {
 }
 
 proc post::stb_amps {folder} {
+    operating_point $folder stb_amps
     foreach amplifier {sum ff} {
         set margins {}
         foreach load {0.1m 25m} {

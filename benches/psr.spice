@@ -5,6 +5,7 @@
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
+.include $ROOT/benches/ophint.spice
 
 .param ripple = 0 ripple_hz = 1e6
 
@@ -23,13 +24,18 @@ bripple supply supply_dc v = {ripple} * sin(2 * pi * {ripple_hz} * time) * min(t
 .option reltol=1e-6 vntol=1e-10 abstol=1e-14
 
 .control
+* a plain start fails at the cold corners, so a 300 us pseudo-transient from
+* zero (the soft-start included) is the fallback after the hints
+optran 1 1 1 100n 300u 0
+op
+print v(vout) v(xdut.xopen.ramp) > psr.op
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(vref) v(xdut.xopen.g) v(xdut.xopen.xerror.fb)
+save v(vin) v(vout) v(vref) v(xdut.g) v(xdut.xopen.xerror.fb)
 
 * .ac on the same operating point
 ac dec 50 100k 20meg
-let gate_ratio = v(xdut.xopen.g) / v(vin)
+let gate_ratio = v(xdut.g) / v(vin)
 let gate_size  = mag(gate_ratio)
 let gate_phase = 180 / pi * ph(gate_ratio)
 let input      = mag(v(xdut.xopen.xerror.fb) - v(vref)) / mag(v(vin))

@@ -5,6 +5,7 @@
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
+.include $ROOT/benches/ophint.spice
 
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip
@@ -14,10 +15,15 @@ vref    refsrc 0 0.6
 iload   vout 0 0.1m
 
 .control
+* a plain start fails at the cold corners, so a 300 us pseudo-transient from
+* zero (the soft-start included) is the fallback after the hints
+optran 1 1 1 100n 300u 0
+op
+print v(vout) v(xdut.xopen.ramp) > regulation.op
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) v(xdut.xopen.g) v(xdut.xopen.ve) v(xdut.xopen.xerror.vcm)
+save v(vout) v(vin) v(xdut.g) v(xdut.xopen.ve) v(xdut.xopen.xerror.vcm)
 dc iload 0.1m 25m 0.83m
-wrdata regulation.dat v(vout) v(vin) v(xdut.xopen.g) v(xdut.xopen.ve) v(xdut.xopen.xerror.vcm)
+wrdata regulation.dat v(vout) v(vin) v(xdut.g) v(xdut.xopen.ve) v(xdut.xopen.xerror.vcm)
 .endc
 .end

@@ -5,9 +5,15 @@
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
+.include $ROOT/benches/ophint.spice
 
 xboard  supply vin vout sense refsrc vref 0 ortrip_board
-xdut    vin 0 vref vout vsns g gfb f ffb vin ortrip_open
+xdut    vin 0 vref vout vsns g gfb f ffb open_level
+
+* the open level under the path it has in the macro, so the hints apply
+.subckt open_level VIN VSS VREF VOUT VSNS G GFB F FFB
+xopen   VIN VSS VREF VOUT VSNS G GFB F FFB VIN ortrip_open
+.ends open_level
 
 vsupply supply 0 {vdd}
 vref    refsrc 0 0.6
@@ -25,6 +31,11 @@ v_ff    ffb f dc 0 ac 0
 i_ff    0 f dc 0 ac 0
 
 .control
+* a plain start fails at the cold corners, so a 300 us pseudo-transient from
+* zero (the soft-start included) is the fallback after the hints
+optran 1 1 1 100n 300u 0
+op
+print v(vout) v(xdut.xopen.ramp) > stb_amps.op
 set wr_singlescale
 set wr_vecnames
 save v(g) v(f) v_sum#branch v_ff#branch

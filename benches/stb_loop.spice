@@ -5,6 +5,7 @@
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
+.include $ROOT/benches/ophint.spice
 
 xboard  supply vin vout sense refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip
@@ -18,6 +19,11 @@ v_probe vsns sense dc 0 ac 1
 i_probe 0 sense dc 0 ac 0
 
 .control
+* a plain start fails at the cold corners, so a 300 us pseudo-transient from
+* zero (the soft-start included) is the fallback after the hints
+optran 1 1 1 100n 300u 0
+op
+print v(vout) v(xdut.xopen.ramp) > stb_loop.op
 set wr_singlescale
 set wr_vecnames
 save v(sense) v_probe#branch

@@ -11,22 +11,25 @@ E {}
 T {40/1 keeps VSG low for VIN 1.8 V, slow_cold} 60 -80 0 0 0.2 0.2 {}
 T {4x MN1} 1560 -80 0 0 0.2 0.2 {}
 T {fixes VDS of MN2 against VIN} 60 170 0 0 0.2 0.2 {}
-T {sets 5 uA core current} 360 170 0 0 0.2 0.2 {}
-T {holds VSG of the PMOS mirrors under VIN ripple} 660 170 0 0 0.2 0.2 {}
-T {weak pull-up, 0.3 uA} 960 170 0 0 0.2 0.2 {}
-T {wide, for 0.5 V compliance} 960 420 0 0 0.2 0.2 {}
-T {sets 0.25 V across MN4 and the output sinks} 60 670 0 0 0.2 0.2 {}
-T {copy of MN5 and MN6} 360 670 0 0 0.2 0.2 {}
-T {sets 0.3 V across the PMOS mirrors} 1260 670 0 0 0.2 0.2 {}
-T {0.5 uA against MN13} 1560 920 0 0 0.2 0.2 {}
-T {holds K low while VIN is below threshold} 360 1170 0 0 0.2 0.2 {}
-T {1 kOhm on, under 10 fF off} 660 1170 0 0 0.2 0.2 {}
-T {25 nA} 960 1170 0 0 0.2 0.2 {}
-T {holds RAMP low until the bias is up} 1260 1170 0 0 0.2 0.2 {}
-T {2 pF, 0.6 V in 50 us} 1560 1170 0 0 0.2 0.2 {}
-T {shunts drain-well coupling of MP2C} 60 1420 0 0 0.2 0.2 {}
-T {shunts drain-well coupling of MP3C} 360 1420 0 0 0.2 0.2 {}
-T {runs to three sinks} 1560 1420 0 0 0.2 0.2 {}
+T {5 uA core current at typical} 360 170 0 0 0.2 0.2 {}
+T {weak pull-up, 0.1 uA at 1.8 V, 0.6 uA at 3.3 V} 660 170 0 0 0.2 0.2 {}
+T {outpulls MS1 at every corner} 960 170 0 0 0.2 0.2 {}
+T {wide, for 0.5 V compliance} 660 420 0 0 0.2 0.2 {}
+T {2.5 uA} 960 420 0 0 0.2 0.2 {}
+T {cascode current density} 1260 420 0 0 0.2 0.2 {}
+T {0.18 to 0.33 V across MN4 and the sinks} 1560 420 0 0 0.2 0.2 {}
+T {copy of MN5 and MN6} 60 670 0 0 0.2 0.2 {}
+T {cascode current density} 660 670 0 0 0.2 0.2 {}
+T {0.26 to 0.5 V across the PMOS mirrors} 960 670 0 0 0.2 0.2 {}
+T {twice MN4, 10 uA} 1560 670 0 0 0.2 0.2 {}
+T {0.5 uA against MN13} 1260 920 0 0 0.2 0.2 {}
+T {holds K low while VIN is below threshold} 60 1170 0 0 0.2 0.2 {}
+T {1 kOhm on, 4 fF and 0.6 nA off} 360 1170 0 0 0.2 0.2 {}
+T {27 nA, short L tracks MP1 over corners} 660 1170 0 0 0.2 0.2 {}
+T {holds RAMP low until the bias is up} 960 1170 0 0 0.2 0.2 {}
+T {2.2 pF, 0.6 V in 50 us} 1260 1170 0 0 0.2 0.2 {}
+T {route VGP over the VIN well, a load to VSS costs supply rejection} 1560 1170 0 0 0.2 0.2 {}
+T {runs to three sinks} 360 1420 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=IB_EA}
@@ -64,166 +67,154 @@ C {lab_pin.sym} 1520 -30 0 1 {name=p28 lab=NN2}
 C {lab_pin.sym} 1480 0 0 0 {name=p29 lab=VGN}
 C {lab_pin.sym} 1520 30 0 1 {name=p30 lab=NR}
 C {lab_pin.sym} 1520 0 0 1 {name=p31 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MN2C l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MN2C l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=p32 lab=VGP}
 C {lab_pin.sym} -20 250 0 0 {name=p33 lab=VC}
 C {lab_pin.sym} 20 280 0 1 {name=p34 lab=NN2}
 C {lab_pin.sym} 20 250 0 1 {name=p35 lab=VSS}
-C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=R1 w=1e-6 l=44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=R1 w=1e-6 l=43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 220 0 0 {name=p36 lab=NR}
 C {lab_pin.sym} 300 280 0 0 {name=p37 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 220 0 0 {name=p38 lab=VGP}
-C {lab_pin.sym} 600 280 0 0 {name=p39 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MS1 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 280 0 1 {name=p40 lab=X}
-C {lab_pin.sym} 880 250 0 0 {name=p41 lab=VSS}
-C {lab_pin.sym} 920 220 0 1 {name=p42 lab=VIN}
-C {lab_pin.sym} 920 250 0 1 {name=p43 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=p44 lab=X}
-C {lab_pin.sym} 1180 250 0 0 {name=p45 lab=VGN}
-C {lab_pin.sym} 1220 280 0 1 {name=p46 lab=VSS}
-C {lab_pin.sym} 1220 250 0 1 {name=p47 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 1 {name=p48 lab=VGP}
-C {lab_pin.sym} 1480 250 0 0 {name=p49 lab=X}
-C {lab_pin.sym} 1520 280 0 1 {name=p50 lab=VSS}
-C {lab_pin.sym} 1520 250 0 1 {name=p51 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MP3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 1 {name=p52 lab=NP3}
-C {lab_pin.sym} -20 500 0 0 {name=p53 lab=VGP}
-C {lab_pin.sym} 20 470 0 1 {name=p54 lab=VIN}
-C {lab_pin.sym} 20 500 0 1 {name=p55 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=MP3C l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 530 0 1 {name=p56 lab=VN}
-C {lab_pin.sym} 280 500 0 0 {name=p57 lab=VPC}
-C {lab_pin.sym} 320 470 0 1 {name=p58 lab=NP3}
-C {lab_pin.sym} 320 500 0 1 {name=p59 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=MN3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 470 0 1 {name=p60 lab=VN}
-C {lab_pin.sym} 580 500 0 0 {name=p61 lab=VC}
-C {lab_pin.sym} 620 530 0 1 {name=p62 lab=NA}
-C {lab_pin.sym} 620 500 0 1 {name=p63 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 500 0 0 {name=MN4 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 470 0 1 {name=p64 lab=NA}
-C {lab_pin.sym} 880 500 0 0 {name=p65 lab=VN}
-C {lab_pin.sym} 920 530 0 1 {name=p66 lab=VSS}
-C {lab_pin.sym} 920 500 0 1 {name=p67 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MP4 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 530 0 1 {name=p68 lab=VC}
-C {lab_pin.sym} 1180 500 0 0 {name=p69 lab=VGP}
-C {lab_pin.sym} 1220 470 0 1 {name=p70 lab=VIN}
-C {lab_pin.sym} 1220 500 0 1 {name=p71 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=MN5 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 1 {name=p72 lab=VC}
-C {lab_pin.sym} 1480 500 0 0 {name=p73 lab=VC}
-C {lab_pin.sym} 1520 530 0 1 {name=p74 lab=NV}
-C {lab_pin.sym} 1520 500 0 1 {name=p75 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MN6 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=p76 lab=NV}
-C {lab_pin.sym} -20 750 0 0 {name=p77 lab=VC}
-C {lab_pin.sym} 20 780 0 1 {name=p78 lab=VSS}
-C {lab_pin.sym} 20 750 0 1 {name=p79 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MN15 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 720 0 1 {name=p80 lab=VPC}
-C {lab_pin.sym} 280 750 0 0 {name=p81 lab=VC}
-C {lab_pin.sym} 320 780 0 1 {name=p82 lab=NV2}
-C {lab_pin.sym} 320 750 0 1 {name=p83 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 750 0 0 {name=MN16 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 720 0 1 {name=p84 lab=NV2}
-C {lab_pin.sym} 580 750 0 0 {name=p85 lab=VC}
-C {lab_pin.sym} 620 780 0 1 {name=p86 lab=VSS}
-C {lab_pin.sym} 620 750 0 1 {name=p87 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 750 0 0 {name=MP8 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 780 0 1 {name=p88 lab=VPC}
-C {lab_pin.sym} 880 750 0 0 {name=p89 lab=VPC}
-C {lab_pin.sym} 920 720 0 1 {name=p90 lab=NPV}
-C {lab_pin.sym} 920 750 0 1 {name=p91 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MP9 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 780 0 1 {name=p92 lab=NPV}
-C {lab_pin.sym} 1180 750 0 0 {name=p93 lab=VPC}
-C {lab_pin.sym} 1220 720 0 1 {name=p94 lab=VIN}
-C {lab_pin.sym} 1220 750 0 1 {name=p95 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 750 0 0 {name=MN7 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 720 0 1 {name=p96 lab=IB_EA}
-C {lab_pin.sym} 1480 750 0 0 {name=p97 lab=VC}
-C {lab_pin.sym} 1520 780 0 1 {name=p98 lab=NEA}
-C {lab_pin.sym} 1520 750 0 1 {name=p99 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MN8 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=p100 lab=NEA}
-C {lab_pin.sym} -20 1000 0 0 {name=p101 lab=VN}
-C {lab_pin.sym} 20 1030 0 1 {name=p102 lab=VSS}
-C {lab_pin.sym} 20 1000 0 1 {name=p103 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MN9 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=p104 lab=IB_SA}
-C {lab_pin.sym} 280 1000 0 0 {name=p105 lab=VC}
-C {lab_pin.sym} 320 1030 0 1 {name=p106 lab=NSA}
-C {lab_pin.sym} 320 1000 0 1 {name=p107 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MN10 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=p108 lab=NSA}
-C {lab_pin.sym} 580 1000 0 0 {name=p109 lab=VN}
-C {lab_pin.sym} 620 1030 0 1 {name=p110 lab=VSS}
-C {lab_pin.sym} 620 1000 0 1 {name=p111 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=MN11 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 970 0 1 {name=p112 lab=IB_FA}
-C {lab_pin.sym} 880 1000 0 0 {name=p113 lab=VC}
-C {lab_pin.sym} 920 1030 0 1 {name=p114 lab=NFA}
-C {lab_pin.sym} 920 1000 0 1 {name=p115 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MN12 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=p116 lab=NFA}
-C {lab_pin.sym} 1180 1000 0 0 {name=p117 lab=VN}
-C {lab_pin.sym} 1220 1030 0 1 {name=p118 lab=VSS}
-C {lab_pin.sym} 1220 1000 0 1 {name=p119 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1000 0 0 {name=MP5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1030 0 1 {name=p120 lab=K}
-C {lab_pin.sym} 1480 1000 0 0 {name=p121 lab=VGP}
-C {lab_pin.sym} 1520 970 0 1 {name=p122 lab=VIN}
-C {lab_pin.sym} 1520 1000 0 1 {name=p123 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1250 0 0 {name=MN13 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1220 0 1 {name=p124 lab=K}
-C {lab_pin.sym} -20 1250 0 0 {name=p125 lab=X}
-C {lab_pin.sym} 20 1280 0 1 {name=p126 lab=VSS}
-C {lab_pin.sym} 20 1250 0 1 {name=p127 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 1250 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 1220 0 0 {name=p128 lab=K}
-C {lab_pin.sym} 300 1280 0 0 {name=p129 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MP6 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1280 0 1 {name=p130 lab=G}
-C {lab_pin.sym} 580 1250 0 0 {name=p131 lab=K}
-C {lab_pin.sym} 620 1220 0 1 {name=p132 lab=VIN}
-C {lab_pin.sym} 620 1250 0 1 {name=p133 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1250 0 0 {name=MP7 l=2.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1280 0 1 {name=p134 lab=RAMP}
-C {lab_pin.sym} 880 1250 0 0 {name=p135 lab=VGP}
-C {lab_pin.sym} 920 1220 0 1 {name=p136 lab=VIN}
-C {lab_pin.sym} 920 1250 0 1 {name=p137 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1250 0 0 {name=MN14 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1220 0 1 {name=p138 lab=RAMP}
-C {lab_pin.sym} 1180 1250 0 0 {name=p139 lab=X}
-C {lab_pin.sym} 1220 1280 0 1 {name=p140 lab=VSS}
-C {lab_pin.sym} 1220 1250 0 1 {name=p141 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 1250 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1220 0 0 {name=p142 lab=RAMP}
-C {lab_pin.sym} 1500 1280 0 0 {name=p143 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C8 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 250 0 0 {name=MS1 l=60u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 280 0 1 {name=p38 lab=X}
+C {lab_pin.sym} 580 250 0 0 {name=p39 lab=VSS}
+C {lab_pin.sym} 620 220 0 1 {name=p40 lab=VIN}
+C {lab_pin.sym} 620 250 0 1 {name=p41 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 250 0 0 {name=MS2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 220 0 1 {name=p42 lab=X}
+C {lab_pin.sym} 880 250 0 0 {name=p43 lab=VGN}
+C {lab_pin.sym} 920 280 0 1 {name=p44 lab=VSS}
+C {lab_pin.sym} 920 250 0 1 {name=p45 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=p46 lab=VGP}
+C {lab_pin.sym} 1180 250 0 0 {name=p47 lab=X}
+C {lab_pin.sym} 1220 280 0 1 {name=p48 lab=VSS}
+C {lab_pin.sym} 1220 250 0 1 {name=p49 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 250 0 0 {name=MP3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 280 0 1 {name=p50 lab=NP3}
+C {lab_pin.sym} 1480 250 0 0 {name=p51 lab=VGP}
+C {lab_pin.sym} 1520 220 0 1 {name=p52 lab=VIN}
+C {lab_pin.sym} 1520 250 0 1 {name=p53 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MP3C l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=p54 lab=VN}
+C {lab_pin.sym} -20 500 0 0 {name=p55 lab=VPC}
+C {lab_pin.sym} 20 470 0 1 {name=p56 lab=NP3}
+C {lab_pin.sym} 20 500 0 1 {name=p57 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MN3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=p58 lab=VN}
+C {lab_pin.sym} 280 500 0 0 {name=p59 lab=VC}
+C {lab_pin.sym} 320 530 0 1 {name=p60 lab=NA}
+C {lab_pin.sym} 320 500 0 1 {name=p61 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=MN4 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=p62 lab=NA}
+C {lab_pin.sym} 580 500 0 0 {name=p63 lab=VN}
+C {lab_pin.sym} 620 530 0 1 {name=p64 lab=VSS}
+C {lab_pin.sym} 620 500 0 1 {name=p65 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MP4 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 530 0 1 {name=p66 lab=VC}
+C {lab_pin.sym} 880 500 0 0 {name=p67 lab=VGP}
+C {lab_pin.sym} 920 470 0 1 {name=p68 lab=VIN}
+C {lab_pin.sym} 920 500 0 1 {name=p69 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 500 0 0 {name=MN5 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=p70 lab=VC}
+C {lab_pin.sym} 1180 500 0 0 {name=p71 lab=VC}
+C {lab_pin.sym} 1220 530 0 1 {name=p72 lab=NV}
+C {lab_pin.sym} 1220 500 0 1 {name=p73 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=MN6 l=2.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 1 {name=p74 lab=NV}
+C {lab_pin.sym} 1480 500 0 0 {name=p75 lab=VC}
+C {lab_pin.sym} 1520 530 0 1 {name=p76 lab=VSS}
+C {lab_pin.sym} 1520 500 0 1 {name=p77 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MN15 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=p78 lab=VPC}
+C {lab_pin.sym} -20 750 0 0 {name=p79 lab=VC}
+C {lab_pin.sym} 20 780 0 1 {name=p80 lab=NV2}
+C {lab_pin.sym} 20 750 0 1 {name=p81 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MN16 l=2.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 720 0 1 {name=p82 lab=NV2}
+C {lab_pin.sym} 280 750 0 0 {name=p83 lab=VC}
+C {lab_pin.sym} 320 780 0 1 {name=p84 lab=VSS}
+C {lab_pin.sym} 320 750 0 1 {name=p85 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 750 0 0 {name=MP8 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 780 0 1 {name=p86 lab=VPC}
+C {lab_pin.sym} 580 750 0 0 {name=p87 lab=VPC}
+C {lab_pin.sym} 620 720 0 1 {name=p88 lab=NPV}
+C {lab_pin.sym} 620 750 0 1 {name=p89 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 750 0 0 {name=MP9 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 780 0 1 {name=p90 lab=NPV}
+C {lab_pin.sym} 880 750 0 0 {name=p91 lab=VPC}
+C {lab_pin.sym} 920 720 0 1 {name=p92 lab=VIN}
+C {lab_pin.sym} 920 750 0 1 {name=p93 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 750 0 0 {name=MN7 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 1 {name=p94 lab=IB_EA}
+C {lab_pin.sym} 1180 750 0 0 {name=p95 lab=VC}
+C {lab_pin.sym} 1220 780 0 1 {name=p96 lab=NEA}
+C {lab_pin.sym} 1220 750 0 1 {name=p97 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 750 0 0 {name=MN8 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 720 0 1 {name=p98 lab=NEA}
+C {lab_pin.sym} 1480 750 0 0 {name=p99 lab=VN}
+C {lab_pin.sym} 1520 780 0 1 {name=p100 lab=VSS}
+C {lab_pin.sym} 1520 750 0 1 {name=p101 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MN9 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=p102 lab=IB_SA}
+C {lab_pin.sym} -20 1000 0 0 {name=p103 lab=VC}
+C {lab_pin.sym} 20 1030 0 1 {name=p104 lab=NSA}
+C {lab_pin.sym} 20 1000 0 1 {name=p105 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MN10 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=p106 lab=NSA}
+C {lab_pin.sym} 280 1000 0 0 {name=p107 lab=VN}
+C {lab_pin.sym} 320 1030 0 1 {name=p108 lab=VSS}
+C {lab_pin.sym} 320 1000 0 1 {name=p109 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MN11 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=p110 lab=IB_FA}
+C {lab_pin.sym} 580 1000 0 0 {name=p111 lab=VC}
+C {lab_pin.sym} 620 1030 0 1 {name=p112 lab=NFA}
+C {lab_pin.sym} 620 1000 0 1 {name=p113 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=MN12 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=p114 lab=NFA}
+C {lab_pin.sym} 880 1000 0 0 {name=p115 lab=VN}
+C {lab_pin.sym} 920 1030 0 1 {name=p116 lab=VSS}
+C {lab_pin.sym} 920 1000 0 1 {name=p117 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MP5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 1 {name=p118 lab=K}
+C {lab_pin.sym} 1180 1000 0 0 {name=p119 lab=VGP}
+C {lab_pin.sym} 1220 970 0 1 {name=p120 lab=VIN}
+C {lab_pin.sym} 1220 1000 0 1 {name=p121 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1000 0 0 {name=MN13 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=p122 lab=K}
+C {lab_pin.sym} 1480 1000 0 0 {name=p123 lab=X}
+C {lab_pin.sym} 1520 1030 0 1 {name=p124 lab=VSS}
+C {lab_pin.sym} 1520 1000 0 1 {name=p125 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1220 0 0 {name=p126 lab=K}
+C {lab_pin.sym} 0 1280 0 0 {name=p127 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1250 0 0 {name=MP6 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1280 0 1 {name=p128 lab=G}
+C {lab_pin.sym} 280 1250 0 0 {name=p129 lab=K}
+C {lab_pin.sym} 320 1220 0 1 {name=p130 lab=VIN}
+C {lab_pin.sym} 320 1250 0 1 {name=p131 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MP7 l=2.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1280 0 1 {name=p132 lab=RAMP}
+C {lab_pin.sym} 580 1250 0 0 {name=p133 lab=VGP}
+C {lab_pin.sym} 620 1220 0 1 {name=p134 lab=VIN}
+C {lab_pin.sym} 620 1250 0 1 {name=p135 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1250 0 0 {name=MN14 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1220 0 1 {name=p136 lab=RAMP}
+C {lab_pin.sym} 880 1250 0 0 {name=p137 lab=X}
+C {lab_pin.sym} 920 1280 0 1 {name=p138 lab=VSS}
+C {lab_pin.sym} 920 1250 0 1 {name=p139 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 1250 0 0 {name=C2 model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1220 0 0 {name=p140 lab=RAMP}
+C {lab_pin.sym} 1200 1280 0 0 {name=p141 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 1250 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1500 1220 0 0 {name=p142 lab=VGP}
+C {lab_pin.sym} 1500 1280 0 0 {name=p143 lab=VIN}
+C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=p144 lab=VGN}
 C {lab_pin.sym} 0 1530 0 0 {name=p145 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=C9 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 1500 0 0 {name=C5 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 300 1470 0 0 {name=p146 lab=VN}
 C {lab_pin.sym} 300 1530 0 0 {name=p147 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=C10 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 1470 0 0 {name=p148 lab=VPC}
-C {lab_pin.sym} 600 1530 0 0 {name=p149 lab=VIN}
-C {sg13g2_pr/cap_cpara.sym} 900 1500 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 900 1470 0 0 {name=p150 lab=VGP}
-C {lab_pin.sym} 900 1530 0 0 {name=p151 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=p152 lab=VGN}
-C {lab_pin.sym} 1200 1530 0 0 {name=p153 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 1500 0 0 {name=C5 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1500 1470 0 0 {name=p154 lab=VN}
-C {lab_pin.sym} 1500 1530 0 0 {name=p155 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=C6 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 0 1720 0 0 {name=p156 lab=VC}
-C {lab_pin.sym} 0 1780 0 0 {name=p157 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C6 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 600 1470 0 0 {name=p148 lab=VC}
+C {lab_pin.sym} 600 1530 0 0 {name=p149 lab=VSS}

@@ -94,13 +94,16 @@ C {lab_pin.sym} 770 220 0 1 {name=l64 lab=F}
 C {lab_pin.sym} 730 250 0 0 {name=l65 lab=Y}
 C {lab_pin.sym} 770 280 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 770 250 0 1 {name=l67 lab=VSS}
-T {25 uA covers the largest load current, 16 uA out of F} 810 -40 0 0 0.2 0.2 {}
+T {25 uA exceeds the 10 uA that F sources into Rs3} 810 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 950 100 0 0 {name=RC w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 70 0 0 {name=l68 lab=Y}
 C {lab_pin.sym} 950 130 0 0 {name=l69 lab=CZ}
 C {sg13g2_pr/cap_cmim.sym} 950 250 0 0 {name=CC model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 950 220 0 0 {name=l70 lab=CZ}
 C {lab_pin.sym} 950 280 0 0 {name=l71 lab=F}
+T {6 k above 1/gm9 keeps the zero in the left half plane} 1000 90 0 0 0.2 0.2 {}
+T {0.38 pF sets fc near 13 MHz at noise gain 1.4} 1000 240 0 0 0.2 0.2 {}
+T {NMOS sink takes the VINFF current at 3.3 V} 810 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RF1a w=1e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l72 lab=VINFF}
 C {lab_pin.sym} 1200 30 0 0 {name=l73 lab=A1}
@@ -129,6 +132,9 @@ C {lab_pin.sym} 1200 430 0 0 {name=l87 lab=ZL}
 C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=CFF model=cap_cmim w=19.5e-6 l=19.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 0 {name=l88 lab=ZL}
 C {lab_pin.sym} 1300 430 0 0 {name=l89 lab=FN}
+T {Rz = Rff1/2 bounds the high-frequency noise gain at 2.2} 1200 450 0 0 0.2 0.2 {}
+T {0.57 pF, zero 3.7 MHz, pole 11 MHz, centres the 1 MHz phase} 1200 470 0 0 0.2 0.2 {}
+T {wire estimates} 1500 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l90 lab=FN}
 C {lab_pin.sym} 1500 230 0 0 {name=l91 lab=VSS}

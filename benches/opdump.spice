@@ -1,0 +1,24 @@
+* ortrip operating point dump
+* ============================================================================
+* opdump.spice  Node voltages at 0.1 mA for the start hints
+* ============================================================================
+.include $ROOT/benches/board.spice
+.include $ROOT/spice/ortrip_core.spice
+.include $ROOT/spice/ortrip.spice
+
+xboard  supply vin vout vsns refsrc vref 0 ortrip_board
+xdut    vin 0 vref vout vsns ortrip
+
+vsupply supply 0 {vdd}
+vref    refsrc 0 0.6
+iload   vout 0 0.1m
+
+* No hints here, so the operating point comes from a 300 us pseudo-transient
+* from zero, which covers the soft-start.
+.control
+optran 1 1 1 100n 300u 0
+op
+print v(vout)
+print all > opdump.txt
+.endc
+.end
