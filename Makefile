@@ -28,7 +28,8 @@ DUMPS := build/signoff/ophint.sim.opdump/spec/opdump
 ophint: $(NETLISTS)
 	signoff sim benches/ophint.toml opdump --corner typical --at vdd=1.8,3.3
 	tclsh benches/ophint.tcl $(DUMPS)/typical_vdd_1.8/opdump.txt \
-	    $(DUMPS)/typical_vdd_3.3/opdump.txt > benches/ophint.spice
+	    $(DUMPS)/typical_vdd_3.3/opdump.txt $(DUMPS)/typical_vdd_1.8/sweep.raw \
+	    > benches/ophint.spice
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem build/home/.xschem

@@ -10,6 +10,8 @@
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip
 
+.param load = 0.1m
+
 vsupply supply 0 {vdd}
 vref    refsrc 0 0.6
 iload   vout 0 pwl(0 0.1m 5u 0.1m 5.01u 25m 55u 25m 55.01u 0.1m 105u 0.1m)

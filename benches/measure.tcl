@@ -243,9 +243,12 @@ proc measure::tian_record {path prefix} {
 }
 
 # Phase margin in degrees of a return ratio T given as frequency, real and
-# imaginary lists, with T near +|T| at the lowest frequency for a negative
-# feedback loop. A return ratio that crosses unity more than once, or never,
-# has no margin and raises an error.
+# imaginary lists: 180 plus the phase of T at its unity crossing, with that
+# phase taken in (-360, 0]. A return ratio that crosses unity more than once,
+# or never, has no margin and raises an error. A loop whose return ratio has
+# a right-half-plane pole at low frequency starts near -180 degrees and is
+# judged at its crossing like any other; a loop with positive feedback gives
+# a negative margin.
 proc measure::phase_margin {frequencies reals imaginaries} {
     variable pi
     set count [llength $frequencies]
@@ -275,13 +278,8 @@ proc measure::phase_margin {frequencies reals imaginaries} {
         lappend points [list $f [expr {log10($gain)}] $unwrapped]
     }
 
-    set first_gain [lindex $points 0 1]
-    set first_phase [lindex $points 0 2]
-    if {$first_gain <= 0} {
+    if {[lindex $points 0 1] <= 0} {
         error "margin: |T| is below unity at the lowest frequency"
-    }
-    if {abs($first_phase) > 90.0} {
-        error "margin: T starts at $first_phase degrees, so the loop is not negative feedback"
     }
 
     set crossings {}
@@ -299,6 +297,7 @@ proc measure::phase_margin {frequencies reals imaginaries} {
         error "margin: T crosses unity [llength $crossings] times, so it gives no margin"
     }
     lassign [lindex $crossings 0] frequency phase
+    set phase [expr {$phase - 360.0 * ceil($phase / 360.0)}]
     return [list [expr {180.0 + $phase}] $frequency]
 }
 

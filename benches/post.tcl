@@ -45,12 +45,28 @@ proc post::need {record names} {
     return $result
 }
 
-# The operating point a deck starts from must be the regulated one.
+# Every operating point a deck works from must be the regulated state: a
+# pseudo-transient that stopped early leaves the soft-start low or VOUT off.
 proc post::operating_point {folder bench} {
     variable target
-    lassign [need [values [file join $folder $bench.op]] {v(vout) v(xdut.xopen.ramp)}] vout ramp
-    if {abs($vout - $target) > 0.02 * $target || $ramp < 0.9} {
-        error "operating point is not the regulated state: VOUT $vout V, RAMP $ramp V"
+    set path [file join $folder $bench.op]
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set points 0
+    foreach {vout_line ramp_line} $lines {
+        if {![regexp {^v\(vout\) = (\S+)$} $vout_line -> vout]
+                || ![regexp {^v\(xdut\.xopen\.ramp\) = (\S+)$} $ramp_line -> ramp]
+                || ![string is double -strict $vout] || ![string is double -strict $ramp]} {
+            error "record $path is not pairs of VOUT and RAMP lines"
+        }
+        if {abs($vout - $target) > 0.02 * $target || $ramp < 0.9} {
+            error "operating point is not the regulated state: VOUT $vout V, RAMP $ramp V"
+        }
+        incr points
+    }
+    if {$points == 0} {
+        error "record $path holds no operating point"
     }
 }
 

@@ -7,14 +7,14 @@
 .include $ROOT/spice/ortrip.spice
 .include $ROOT/benches/ophint.spice
 
-.param ripple = 0 ripple_hz = 1e6
+.param ripple = 0 ripple_hz = 1e6 load = 25m
 
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip
 
 vsupply supply_dc 0 dc {vdd} ac 1
 vref    refsrc 0 0.6
-iload   vout 0 25m
+iload   vout 0 {load}
 
 * 20 mV sine, faded in over 2 us so the loop is not kicked
 bripple supply supply_dc v = {ripple} * sin(2 * pi * {ripple_hz} * time) * min(time / 2u, 1)
@@ -29,6 +29,7 @@ bripple supply supply_dc v = {ripple} * sin(2 * pi * {ripple_hz} * time) * min(t
 optran 1 1 1 100n 300u 0
 op
 print v(vout) v(xdut.xopen.ramp) > psr.op
+
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(vref) v(xdut.g) v(xdut.xopen.xerror.fb)

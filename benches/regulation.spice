@@ -12,7 +12,8 @@ xdut    vin 0 vref vout vsns ortrip
 
 vsupply supply 0 {vdd}
 vref    refsrc 0 0.6
-iload   vout 0 0.1m
+.param load = 0.1m
+iload   vout 0 {load}
 
 .control
 * a plain start fails at the cold corners, so a 300 us pseudo-transient from

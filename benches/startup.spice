@@ -18,13 +18,14 @@ bload   vout 0 i = 0.1m * min(max(v(vout) / 0.2, 0), 1)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) v(xdut.xopen.g) @n.xdut.xopen.xpass.xm1.nsg13_hv_pmos[ids])
+save v(vout) v(vin) v(xdut.g) i(vsupply))
 tran 20n 300u
-let vsg = v(vin) - v(xdut.xopen.g)
+let vsg = v(vin) - v(xdut.g)
 let vsd = v(vin) - v(vout)
-let pass_ma = 1e3 * abs(@n.xdut.xopen.xpass.xm1.nsg13_hv_pmos[ids])
+* the VIN current carries the pass current and 0.3 mA of bias
+let input_ma = -1e3 * i(vsupply)
 meas tran vout_peak_v       max v(vout)
-meas tran pass_peak_ma      max pass_ma
+meas tran input_peak_ma     max input_ma
 meas tran pass_vsg_peak_v   max vsg
 meas tran pass_vsd_peak_v   max vsd
 linearize v(vout)

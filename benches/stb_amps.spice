@@ -17,7 +17,8 @@ xopen   VIN VSS VREF VOUT VSNS G GFB F FFB VIN ortrip_open
 
 vsupply supply 0 {vdd}
 vref    refsrc 0 0.6
-iload   vout 0 0.1m
+.param load = 0.1m
+iload   vout 0 {load}
 
 * The main loop stays closed at DC and open above a few mHz, so each return
 * ratio below holds the main loop at neither its closed nor its open gain.
@@ -34,13 +35,14 @@ i_ff    0 f dc 0 ac 0
 * a plain start fails at the cold corners, so a 300 us pseudo-transient from
 * zero (the soft-start included) is the fallback after the hints
 optran 1 1 1 100n 300u 0
-op
-print v(vout) v(xdut.xopen.ramp) > stb_amps.op
 set wr_singlescale
 set wr_vecnames
 save v(g) v(f) v_sum#branch v_ff#branch
 foreach load 0.1m 25m
-  alter iload dc = $load
+  alterparam load = $load
+  reset
+  op
+  print v(vout) v(xdut.xopen.ramp) >> stb_amps.op
 
   alter v_sum ac = 1
   ac dec 20 10 1g

@@ -12,7 +12,8 @@ xdut    vin 0 vref vout vsns ortrip
 
 vsupply supply 0 {vdd}
 vref    refsrc 0 0.6
-iload   vout 0 0.1m
+.param load = 0.1m
+iload   vout 0 {load}
 
 * Tian's probe at the chip end of the sense trace
 v_probe vsns sense dc 0 ac 1
@@ -22,13 +23,14 @@ i_probe 0 sense dc 0 ac 0
 * a plain start fails at the cold corners, so a 300 us pseudo-transient from
 * zero (the soft-start included) is the fallback after the hints
 optran 1 1 1 100n 300u 0
-op
-print v(vout) v(xdut.xopen.ramp) > stb_loop.op
 set wr_singlescale
 set wr_vecnames
 save v(sense) v_probe#branch
 foreach load 0.1m 1m 10m 25m
-  alter iload dc = $load
+  alterparam load = $load
+  reset
+  op
+  print v(vout) v(xdut.xopen.ramp) >> stb_loop.op
   alter v_probe ac = 1
   alter i_probe ac = 0
   ac dec 20 0.01 100meg

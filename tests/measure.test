@@ -199,10 +199,33 @@ test margin-no-crossing {a return ratio below unity fails} -body {
     measure::phase_margin $f $re $im
 } -returnCodes error -match glob -result {*below unity*}
 
-test margin-positive-feedback {a return ratio starting at 180 degrees fails} -body {
+test margin-positive-feedback {positive feedback gives a negative margin} -body {
     lassign [poles -1000 {1e3 1e6}] f re im
-    measure::phase_margin $f $re $im
-} -returnCodes error -match glob -result {*not negative feedback*}
+    set margin [lindex [measure::phase_margin $f $re $im] 0]
+    near $margin [expr {[exact_margin 1000 {1e3 1e6}] - 180}] 0.3
+} -result 1
+
+test margin-rhp-pole {a slow right-half-plane pole keeps the margin at the crossing} -body {
+    # T = -1e4 / (1 - s/p) / (1 + s/1 MHz), p = 2 Hz: above p it is the
+    # ordinary loop 1e4 / (1 + s/p) / (1 + s/1 MHz)
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set f [expr {10 ** (-2 + 10.0 * $k / 400)}]
+        set x [expr {$f / 2.0}]
+        set y [expr {$f / 1e6}]
+        # -1e4 / ((1 - jx)(1 + jy))
+        set dre [expr {1 + $x * $y}]
+        set dim [expr {$y - $x}]
+        set size [expr {$dre * $dre + $dim * $dim}]
+        lappend frequencies $f
+        lappend reals [expr {-1e4 * $dre / $size}]
+        lappend imaginaries [expr {1e4 * $dim / $size}]
+    }
+    set margin [lindex [measure::phase_margin $frequencies $reals $imaginaries] 0]
+    near $margin [exact_margin 1e4 {2 1e6}] 0.3
+} -result 1
 
 test margin-short {mismatched lists fail} -body {
     measure::phase_margin {1 2 3} {1 2} {0 0 0}
