@@ -35,3 +35,30 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem build/home/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Main job: function and supply rejection at the typical corner
+# ----------------------------------------------------------------------------
+.PHONY: sim
+sim: netlist
+	signoff sim signoff/ortrip.toml function psr --corner typical --samples 1 --out build/sim
+	@cat build/sim/spec/table.md
+
+# ----------------------------------------------------------------------------
+# Checks: the project's tests, the open list, then sign-off of every
+# configuration (its verdict is the last line)
+# ----------------------------------------------------------------------------
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test check
+test:
+	tclsh tests/all.tcl build/tests
+
+check: netlist test
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+.PHONY: clean
+clean:
+	rm -rf build

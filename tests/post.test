@@ -1,0 +1,158 @@
+# ============================================================================
+# post.test  Bench figures from known records
+# ============================================================================
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set post [file join $root benches post.tcl]
+set pi [expr {acos(-1.0)}]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Runs the post script on a folder and returns its figures as a dict.
+proc figures {bench folder} {
+    global post
+    set output [exec tclsh $post $bench $folder]
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc op_record {folder bench vout} {
+    write [file join $folder $bench.op] "v(vout) = $vout\nv(xdut.xopen.ramp) = 1.8\n"
+}
+
+# ----------------------------------------------------------------------------
+# Function: the error is a size
+# ----------------------------------------------------------------------------
+
+foreach {name vout expected} {low 1.176 2.0 high 1.224 2.0 dead 0 100.0 exact 1.2 0.0} {
+    test function-$name "VOUT $vout V gives $expected %" -body {
+        set folder [makeDirectory function_$name]
+        write [file join $folder function.rec] "vout_mean = $vout\n"
+        near [dict get [figures function $folder] vout_error_pct] $expected 1e-4
+    } -result 1
+}
+
+test function-garbled {a garbled record fails} -body {
+    set folder [makeDirectory function_garbled]
+    write [file join $folder function.rec] "vout_mean = 1.2x\n"
+    figures function $folder
+} -returnCodes error -match glob -result {*not 'name = number'*}
+
+test function-missing {a missing record fails} -body {
+    figures function [makeDirectory function_missing]
+} -returnCodes error -match glob -result {*missing*}
+
+# ----------------------------------------------------------------------------
+# Regulation: signed, worst of the sweep
+# ----------------------------------------------------------------------------
+
+proc regulation_record {folder rows} {
+    set text "i-sweep v(vout) v(vin) v(xdut.g) v(xdut.xopen.ve) v(xdut.xopen.xerror.vcm)\n"
+    foreach row $rows {
+        append text [join $row " "] \n
+    }
+    write [file join $folder regulation.dat] $text
+}
+
+test regulation-low-wins {-1.5 % at 25 mA beats +0.5 % at 0.1 mA} -body {
+    set folder [makeDirectory regulation_low]
+    op_record $folder regulation 1.2
+    regulation_record $folder {{1e-4 1.206 1.8 1.26 0.56 0.55} {25e-3 1.182 1.8 0.76 0.54 0.55}}
+    set figures [figures regulation $folder]
+    list [near [dict get $figures vout_error_pct] -1.5 1e-4] \
+         [near [dict get $figures vin_minus_vg_light_mv] 540 1e-3] \
+         [near [dict get $figures ve_minus_vcm_mv] 10 1e-3]
+} -result {1 1 1}
+
+test regulation-order {the same rows in the other order give the same figures} -body {
+    set folder [makeDirectory regulation_order]
+    op_record $folder regulation 1.2
+    regulation_record $folder {{25e-3 1.182 1.8 0.76 0.54 0.55} {1e-4 1.206 1.8 1.26 0.56 0.55}}
+    set figures [figures regulation $folder]
+    list [near [dict get $figures vout_error_pct] -1.5 1e-4] \
+         [near [dict get $figures vin_minus_vg_light_mv] 540 1e-3]
+} -result {1 1}
+
+test regulation-bad-op {an operating point off the regulated state fails} -body {
+    set folder [makeDirectory regulation_bad_op]
+    op_record $folder regulation 0.6
+    regulation_record $folder {{1e-4 1.206 1.8 1.26 0.56 0.55} {25e-3 1.182 1.8 0.76 0.54 0.55}}
+    figures regulation $folder
+} -returnCodes error -match glob -result {*not the regulated state*}
+
+# ----------------------------------------------------------------------------
+# Supply rejection: the cross-check is a size
+# ----------------------------------------------------------------------------
+
+# 20 mV on VIN and `out` volts on VOUT at frequency f, 5 ns steps.
+proc psr_table {path frequency out step count} {
+    global pi
+    set text "time v(vin) v(vout)\n"
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$k * $step}]
+        set angle [expr {2 * $pi * $frequency * $t}]
+        append text [format "%.12e %.12e %.12e\n" $t [expr {1.8 + 0.02 * sin($angle)}] \
+            [expr {1.2 + $out * sin($angle + 1.0)}]]
+    }
+    write $path $text
+}
+
+proc psr_folder {name ac_db} {
+    set folder [makeDirectory psr_$name]
+    op_record $folder psr 1.2
+    # transient: 60 dB at 1 MHz, 30 dB at 10 MHz
+    psr_table [file join $folder psr_1mhz.dat] 1e6 20e-6 5e-9 4001
+    psr_table [file join $folder psr_10mhz.dat] 1e7 [expr {0.02 / 10 ** 1.5}] 1e-9 5001
+    set ac_out [expr {10 ** (-$ac_db / 20.0)}]
+    write [file join $folder psr.rec] [join [list \
+        "ac_vin_1mhz = 1" "ac_vout_1mhz = $ac_out" "ac_vin_10mhz = 1" \
+        "ac_vout_10mhz = 0.0316" "ac_g_ratio_1mhz = 1.02" "ac_g_phase_1mhz = -1.5" \
+        "ac_input_1mhz = 1e-4" "tran_t0_1mhz = 10e-6" "tran_t0_10mhz = 3e-6"] \n]\n
+    return $folder
+}
+
+test psr-transient {the transient figures read 60 and 30 dB} -body {
+    set figures [figures psr [psr_folder plain 60]]
+    list [near [dict get $figures psr_1mhz_db] 60 0.01] [near [dict get $figures psr_10mhz_db] 30 0.01] \
+         [near [dict get $figures ea_input_coupling_db] -80 1e-6]
+} -result {1 1 1}
+
+test psr-crosscheck-below {.ac 10 dB below the transient counts 10 dB} -body {
+    near [dict get [figures psr [psr_folder below 50]] psr_crosscheck_db] 10 0.01
+} -result 1
+
+test psr-crosscheck-above {.ac 10 dB above the transient also counts 10 dB} -body {
+    near [dict get [figures psr [psr_folder above 70]] psr_crosscheck_db] 10 0.01
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Load step: the worst deviation either way
+# ----------------------------------------------------------------------------
+
+foreach {name up_min down_max expected} {undershoot 1.17 1.205 30.0 overshoot 1.195 1.235 35.0} {
+    test load-step-$name "the larger of undershoot and overshoot is $expected mV" -body {
+        set folder [makeDirectory load_step_$name]
+        op_record $folder load_step 1.2
+        write [file join $folder load_step.rec] [join [list \
+            "up_before = 1.2" "up_min = $up_min" "up_max = 1.201" \
+            "down_before = 1.2" "down_min = 1.199" "down_max = $down_max"] \n]\n
+        near [dict get [figures load_step $folder] deviation_mv] $expected 1e-6
+    } -result 1
+}
+
+cleanupTests
