@@ -22,14 +22,18 @@ netlist: $(NETLISTS)
 # ----------------------------------------------------------------------------
 # Operating point hints, remade by hand after a cell changes much
 # ----------------------------------------------------------------------------
-DUMPS := build/signoff/ophint.sim.opdump/spec/opdump
+DUMPS   := build/signoff/ophint.sim.opdump/spec/opdump
+CORNERS := build/signoff/ophint_corners/spec/opdump
 
 .PHONY: ophint
 ophint: $(NETLISTS)
 	signoff sim benches/ophint.toml opdump --corner typical --at vdd=1.8,3.3
+	signoff sim benches/ophint.toml opdump --corner slow_cold,slow_hot,fast_hot \
+	    --at vdd=1.8 --out build/signoff/ophint_corners
 	tclsh benches/ophint.tcl $(DUMPS)/typical_vdd_1.8/opdump.txt \
 	    $(DUMPS)/typical_vdd_3.3/opdump.txt $(DUMPS)/typical_vdd_1.8/sweep.raw \
-	    > benches/ophint.spice
+	    $(CORNERS)/slow_cold_vdd_1.8/opdump.txt $(CORNERS)/slow_hot_vdd_1.8/opdump.txt \
+	    $(CORNERS)/fast_hot_vdd_1.8/opdump.txt > benches/ophint.spice
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem build/home/.xschem

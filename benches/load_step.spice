@@ -17,9 +17,6 @@ vref    refsrc 0 0.6
 iload   vout 0 pwl(0 0.1m 5u 0.1m 5.01u 25m 55u 25m 55.01u 0.1m 105u 0.1m)
 
 .control
-* a plain start fails at the cold corners, so a 300 us pseudo-transient from
-* zero (the soft-start included) is the fallback after the hints
-optran 1 1 1 100n 300u 0
 op
 print v(vout) v(xdut.xopen.ramp) > load_step.op
 save v(vout)

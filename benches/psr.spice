@@ -19,14 +19,7 @@ iload   vout 0 {load}
 * 20 mV sine, faded in over 2 us so the loop is not kicked
 bripple supply supply_dc v = {ripple} * sin(2 * pi * {ripple_hz} * time) * min(time / 2u, 1)
 
-* A 70 dB figure is a 6 uV ripple on 1.2 V, so the transient runs at a far
-* tighter tolerance than the other benches.
-.option reltol=1e-6 vntol=1e-10 abstol=1e-14
-
 .control
-* a plain start fails at the cold corners, so a 300 us pseudo-transient from
-* zero (the soft-start included) is the fallback after the hints
-optran 1 1 1 100n 300u 0
 op
 print v(vout) v(xdut.xopen.ramp) > psr.op
 
@@ -53,9 +46,12 @@ print ac_vin_1mhz ac_vout_1mhz ac_vin_10mhz ac_vout_10mhz > psr.rec
 print ac_g_ratio_1mhz ac_g_phase_1mhz ac_input_1mhz >> psr.rec
 
 * 1 MHz: 200 points a period, ten periods after 10 us
+* A 70 dB figure is a 6 uV ripple on 1.2 V, so the transients run at a far
+* tighter tolerance than the rest
 alterparam ripple = 0.02
 alterparam ripple_hz = 1e6
 reset
+option reltol=1e-6 vntol=1e-10 abstol=1e-14
 tran 5n 20u 0 5n
 linearize v(vin) v(vout)
 wrdata psr_1mhz.dat v(vin) v(vout)
@@ -65,6 +61,7 @@ print tran_t0_1mhz >> psr.rec
 * 10 MHz: 100 points a period, twenty periods after 3 us
 alterparam ripple_hz = 10e6
 reset
+option reltol=1e-6 vntol=1e-10 abstol=1e-14
 tran 1n 5u 0 1n
 linearize v(vin) v(vout)
 wrdata psr_10mhz.dat v(vin) v(vout)

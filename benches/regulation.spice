@@ -16,9 +16,6 @@ vref    refsrc 0 0.6
 iload   vout 0 {load}
 
 .control
-* a plain start fails at the cold corners, so a 300 us pseudo-transient from
-* zero (the soft-start included) is the fallback after the hints
-optran 1 1 1 100n 300u 0
 op
 print v(vout) v(xdut.xopen.ramp) > regulation.op
 set wr_singlescale

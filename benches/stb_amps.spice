@@ -32,9 +32,6 @@ v_ff    ffb f dc 0 ac 0
 i_ff    0 f dc 0 ac 0
 
 .control
-* a plain start fails at the cold corners, so a 300 us pseudo-transient from
-* zero (the soft-start included) is the fallback after the hints
-optran 1 1 1 100n 300u 0
 set wr_singlescale
 set wr_vecnames
 save v(g) v(f) v_sum#branch v_ff#branch

@@ -20,9 +20,6 @@ v_probe vsns sense dc 0 ac 1
 i_probe 0 sense dc 0 ac 0
 
 .control
-* a plain start fails at the cold corners, so a 300 us pseudo-transient from
-* zero (the soft-start included) is the fallback after the hints
-optran 1 1 1 100n 300u 0
 set wr_singlescale
 set wr_vecnames
 save v(sense) v_probe#branch
