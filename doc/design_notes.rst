@@ -115,3 +115,14 @@ its fix. Figures are from the schematic at the corner named.
    still stable (one counter-clockwise encirclement). The margin measurement
    takes the phase at its single unity crossing, so such a loop is judged
    like any other and a loop with positive feedback reads a negative margin.
+
+4.4 Inrush at fast_hot
+   At fast_hot (VIN 3.3 V) the start draws 478 mA peak from VIN at the end
+   of the 10 us ramp, with VSG up to 2.62 V. The keeper lets go when the bias
+   is up, at about 3.7 us, while VSNS, FB, the ramp and VFF are all near 0 V,
+   so the summing amplifier drives the gate low and the pass device charges
+   the capacitor at full current before the ramp takes control. VOUT does not
+   overshoot and settles in 38.7 us, so the startup row holds, but the plan's
+   0.1 A soft-start does not. No fix yet: the keeper should be released by
+   the ramp rather than by the bias, or the summing amplifier's input held
+   until the ramp starts. It stands in signoff/pending.

@@ -1,0 +1,104 @@
+# Ortrip
+
+Ortrip is a 1.2 V, 25 mA low-dropout regulator hard macro for the PLL and
+converter domains of a power-management chip on IHP SG13G2. It uses
+feed-forward ripple cancellation (FFRC): a feed-forward amplifier makes a
+scaled, inverted copy of the VIN ripple, and a summing amplifier adds it to
+the error amplifier's output, so the pass gate moves with the pass source and
+the pass current stays still. Every device is sg13_hv, because VIN runs from
+1.8 to 3.3 V. VOUT drives an off-chip 4 uF capacitor through a 2 mm trace and
+is sensed at the capacitor by a Kelvin line (VSNS). The main figure is supply
+rejection at 1 MHz, where a buck converter's ripple lands.
+
+## 1 Block diagram
+
+The signal path is shown below. VE is the error amplifier output, VFF the
+feed-forward output and VG the pass gate.
+
+```
+ VIN ─────┬──────────────────────────────────────────────┬──────────┐
+          │ Rff1 ‖ (Rz + Cff1)                             │       ┌──┴──┐
+ VSNS ──► + FA ── VFF ── Rs3 ──► − SA ── VG ───────────────┴──────►│ MP  ├── VOUT ── 2 mm ──┬── 4 uF
+          − (Rff2 from VFF)      − (Rs1 from VG, Rs2 to VSS)       └─────┘                  │
+ FB ────► + EA ── VE ──────────► +                                                         │
+ VREF, ramp ► −  (R_E to VCM)                                    VSNS ◄──── 2 mm ──────────┘
+ VSNS ── Rf1 ── FB ── Rf2 ── VSS        VSNS ── VCM divider ── VSS
+ BG: beta-multiplier bias, start-up, gate keeper and soft-start ramp for all three amplifiers
+```
+
+## 2 Ports
+
+The macro has five pins.
+
+| Pin  | Description |
+|------|-------------|
+| VIN  | supply, 1.8 to 3.3 V |
+| VSS  | ground |
+| VREF | 0.6 V reference, from a bench source through 10 kOhm |
+| VOUT | regulated output (force), 0.1 to 25 mA |
+| VSNS | Kelvin sense from the capacitor |
+
+## 3 Results
+
+The table gives the worst figure of each row of the specification over the
+corners and mismatch samples that the row names. Every figure comes from
+`signoff run signoff/ortrip.toml` on the schematic (all five leaf cells as
+xschem netlists, the core not yet drawn), with the board of the
+specification in every bench.
+
+| Row | Limit | Worst | Bench, corner |
+|-----|-------|-------|---------------|
+| function_typical | at most 2 % | 0.16 % | function, typical |
+| function | at most 2 % | 0.20 % | function, slow_cold |
+| psr_1mhz | at least 50 dB | 70.9 dB | psr, slow_cold, sample 8 |
+| psr_crosscheck | at most 2 dB | 0.05 dB | psr, typical, sample 7 |
+| psr_10mhz (stretch) | at least 40 dB | 31.8 dB, missed | psr, typical, sample 1 |
+| regulation (3 sigma) | -2 to 2 % | -0.86 % | regulation, fast_hot, VIN 1.8 V, 16 samples |
+| load_step | at most 30 mV | 5.5 mV | load_step, slow_cold |
+| iq | at most 500 uA | 288 uA | iq, typical |
+| pm_loop | at least 45 deg | 78.4 deg | stb_loop, slow_cold |
+| pm_sum_amp | at least 45 deg | 55.7 deg | stb_amps, fast_hot |
+| pm_ff_amp | at least 45 deg | 66.2 deg | stb_amps, typical |
+| startup | at most 200 us | 76.7 us | startup, slow_cold |
+| bias_startup | at most 20 us | 6.8 us | bias_startup, slow_cold |
+| model_psr | at most 4 dB | not built | model bench, not built |
+
+PSR at 1 MHz is judged here on the schematic core. The specification asks
+for it on the extracted core with mismatch, which waits for the drawn core;
+signoff/pending lists that and every other part not built yet.
+
+## 4 Use
+
+The main job netlists the leaf cells and runs the function and PSR benches
+at the typical corner, printed as a table:
+
+    make sim
+
+The test command builds everything from source, runs the project's tests,
+prints the open list and runs sign-off on every configuration in signoff/:
+
+    make check
+
+## 5 Sign-off
+
+`signoff` is a tool this project needs: it runs the benches over corners and
+mismatch and holds each figure to the specification. Only a last line of
+`SIGNOFF PASS` is signed off. At present the run ends `SIGNOFF OPEN`, with
+the items of signoff/pending open.
+
+## 6 Requirements
+
+The build runs on the chip machine image, which carries ngspice 45, xschem,
+signoff and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The
+Debian packages tcl, make, patch and git are installed by `.ci/run`.
+
+## 7 Files
+
+| Folder | Contents |
+|--------|----------|
+| xschem/ | the five leaf cells, one .sch and .sym each |
+| spice/ | ortrip_core (summing and feed-forward amplifiers), ortrip_open and ortrip |
+| benches/ | one ngspice deck a bench, the board, the measurement scripts and the operating point hints |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | the project's tests, with cases/ and faults/ (planted-fault patches) |
+| doc/ | the design review table and the design notes |
