@@ -6,7 +6,10 @@ Ortrip design notes
 ===================
 
 Each note gives a failure met while designing the first cut, its cause and
-its fix. Figures are from the schematic at the corner named.
+its fix. The figures of sections 1 to 3 come from block benches used while
+designing each cell, which are not kept in the project. Those of section 4
+come from the project's own benches and from `signoff run
+signoff/ortrip.toml`. All are schematic figures.
 
 1 Bias generator
 ----------------
