@@ -10,8 +10,9 @@ namespace eval post {
     variable target 1.2
 }
 
-# Reads `name = value` lines written by ngspice print. Every line must parse.
-proc post::values {path} {
+# Reads `name = value` lines written by ngspice print, in order, as a flat
+# list of names and values. Every line must parse.
+proc post::pairs {path} {
     if {![file readable $path]} {
         error "record $path is missing"
     }
@@ -29,9 +30,14 @@ proc post::values {path} {
                 || [string match -nocase *inf* $value]} {
             error "record $path line $number is not 'name = number': $line"
         }
-        dict set result $name $value
+        lappend result $name $value
     }
     return $result
+}
+
+# The same record as a dict, the last value of a name winning.
+proc post::values {path} {
+    return [dict create {*}[pairs $path]]
 }
 
 proc post::need {record names} {
@@ -50,14 +56,9 @@ proc post::need {record names} {
 proc post::operating_point {folder bench} {
     variable target
     set path [file join $folder $bench.op]
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
     set points 0
-    foreach {vout_line ramp_line} $lines {
-        if {![regexp {^v\(vout\) = (\S+)$} $vout_line -> vout]
-                || ![regexp {^v\(xdut\.xopen\.ramp\) = (\S+)$} $ramp_line -> ramp]
-                || ![string is double -strict $vout] || ![string is double -strict $ramp]} {
+    foreach {vout_name vout ramp_name ramp} [pairs $path] {
+        if {$vout_name ne "v(vout)" || $ramp_name ne "v(xdut.xopen.ramp)"} {
             error "record $path is not pairs of VOUT and RAMP lines"
         }
         if {abs($vout - $target) > 0.02 * $target || $ramp < 0.9} {

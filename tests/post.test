@@ -95,6 +95,33 @@ test regulation-bad-op {an operating point off the regulated state fails} -body 
     figures regulation $folder
 } -returnCodes error -match glob -result {*not the regulated state*}
 
+proc load_step_record {folder} {
+    write [file join $folder load_step.rec] [join [list \
+        "up_before = 1.2" "up_min = 1.19" "up_max = 1.201" \
+        "down_before = 1.2" "down_min = 1.199" "down_max = 1.205"] \n]\n
+}
+
+test op-second-load-off {a second operating point off the regulated state fails} -body {
+    set folder [makeDirectory op_second]
+    write [file join $folder load_step.op] \
+        "v(vout) = 1.2\nv(xdut.xopen.ramp) = 1.8\nv(vout) = 1.2\nv(xdut.xopen.ramp) = 0.4\n"
+    load_step_record $folder
+    figures load_step $folder
+} -returnCodes error -match glob -result {*not the regulated state*RAMP 0.4*}
+
+test op-missing {a missing operating point record fails} -body {
+    set folder [makeDirectory op_missing]
+    load_step_record $folder
+    figures load_step $folder
+} -returnCodes error -match glob -result {*load_step.op is missing*}
+
+test op-unpaired {a VOUT line without its RAMP line fails} -body {
+    set folder [makeDirectory op_unpaired]
+    write [file join $folder load_step.op] "v(vout) = 1.2\n"
+    load_step_record $folder
+    figures load_step $folder
+} -returnCodes error -match glob -result {*not pairs*}
+
 # ----------------------------------------------------------------------------
 # Supply rejection: the cross-check is a size
 # ----------------------------------------------------------------------------
