@@ -8,8 +8,9 @@ Ortrip design notes
 Each note gives a failure met while designing the first cut, its cause and
 its fix. The figures of sections 1 to 3 come from block benches used while
 designing each cell, which are not kept in the project. Those of section 4
-come from the project's own benches and from `signoff run
-signoff/ortrip.toml`. All are schematic figures.
+come from `signoff run signoff/ortrip.toml` and from the project's bench
+decks run by hand in ngspice with the analysis changed (the operating point
+of 4.1, the pin impedance of 4.3). All are schematic figures.
 
 1 Bias generator
 ----------------
@@ -129,3 +130,11 @@ signoff/ortrip.toml`. All are schematic figures.
    0.1 A soft-start does not. No fix yet: the keeper should be released by
    the ramp rather than by the bias, or the summing amplifier's input held
    until the ramp starts. It stands in signoff/pending.
+
+4.5 Supply rejection bench slow at the cold corner
+   The psr deck set its tight tolerance (reltol 1e-6) for the whole deck, so
+   every operating point and its fallback ran at it, and one slow_cold run
+   took more than 3 minutes. The tolerance is now set just before each of the
+   two ripple transients, and the .ac and operating point run at the
+   configuration's 1e-4. At typical the figures did not move (77.40 dB
+   transient, 0.04 dB against .ac) and the run takes 50 s.

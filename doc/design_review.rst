@@ -48,7 +48,8 @@ run is not built yet and the item stands in signoff/pending.
        summing amplifier's planned swing.
      - serious
      - The summing amplifier's output stage reaches within 0.1 V of VIN while
-       it sources Rs1's current. In the sign-off run the pass device needs
+       it sources Rs1's current (0.05 to 0.09 V in its design-time block
+       bench, not part of the project). In the sign-off run the pass device needs
        VIN - VG of 328 mV at least at 0.1 mA (fast_hot, VIN 3.3 V).
      - regulation prints vin_minus_vg_light_mv at every corner and supply;
        stb_amps at fast_hot (55.7 degrees, the worst summing loop).
@@ -64,8 +65,8 @@ run is not built yet and the item stands in signoff/pending.
        -71.5 to -76.4 dB over corners and samples while PSR at 1 MHz is 70.9
        dB or more.
      - psr prints ea_input_coupling_db. The -90 dB target is held only in
-       the amplifier's block bench, and the 10 fF sensitivity run is not
-       built (pending).
+       the error amplifier's design-time block bench (-93 to -97 dB, not part
+       of the project), and the 10 fF sensitivity run is not built (pending).
    * - DR4
      - At fast_hot the Rs network holds the pass gate low before the bias is
        up, so the pass device passes 0.6 to 0.8 A and VOUT overshoots.
@@ -96,7 +97,8 @@ run is not built yet and the item stands in signoff/pending.
      - With VCM at 0.5 V and an EA gain of 31.6 the finite-gain term exceeds
        its 4 mV allocation.
      - minor
-     - VCM at 0.55 V and an EA gain of 49 to 88 over corners.
+     - VCM at 0.55 V and an EA gain of 49 to 88 over corners (in the error
+       amplifier's design-time block bench, not part of the project).
      - regulation prints ve_minus_vcm_mv at every corner: -38.5 to 23.7 mV
        over corners, supplies and samples.
    * - DR8
