@@ -134,10 +134,3 @@ C {lab_pin.sym} 1300 370 0 0 {name=l88 lab=ZL}
 C {lab_pin.sym} 1300 430 0 0 {name=l89 lab=FN}
 T {Rz = Rff1/2 bounds the high-frequency noise gain at 2.2} 1200 450 0 0 0.2 0.2 {}
 T {0.57 pF, zero 3.7 MHz, pole 11 MHz, centres the 1 MHz phase} 1200 470 0 0 0.2 0.2 {}
-T {wire estimates} 1500 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l90 lab=FN}
-C {lab_pin.sym} 1500 230 0 0 {name=l91 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 0 {name=l92 lab=Y}
-C {lab_pin.sym} 1600 230 0 0 {name=l93 lab=VSS}

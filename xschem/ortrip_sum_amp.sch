@@ -102,10 +102,3 @@ C {lab_pin.sym} 860 370 0 0 {name=l64 lab=C2}
 C {lab_pin.sym} 860 430 0 0 {name=l65 lab=SN}
 T {10 k units of w 1 um, a = Rs1/Rs2 = 3} 700 -80 0 0 0.2 0.2 {}
 T {trim segment sets b = 2.55, 0.9 um of length per 1 % of b} 700 450 0 0 0.2 0.2 {}
-T {wire estimates} 1000 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l66 lab=SN}
-C {lab_pin.sym} 1000 230 0 0 {name=l67 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 0 {name=l68 lab=Y}
-C {lab_pin.sym} 1100 230 0 0 {name=l69 lab=VSS}
