@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 .subckt ortrip_open VIN VSS VREF VOUT VSNS G GFB F FFB VINFF
 xbias  VIN VSS IB_EA IB_SA IB_FA RAMP G           ortrip_bias
-xerror VIN VSS VREF RAMP VSNS VE IB_EA            ortrip_error_amp
-xcore  VIN VSS VE VSNS VINFF G GFB F FFB IB_SA IB_FA ortrip_core
+xerror VIN VSS VREF RAMP VSNS VE IB_EA FB         ortrip_error_amp
+xcore  VIN VSS VE VSNS VINFF G GFB F FFB IB_SA IB_FA VSS ortrip_core
 xpass  VIN G VOUT VSS                             ortrip_pass
 
 * wire loads between blocks

@@ -15,6 +15,7 @@ C {ipin.sym} -300 -710 0 0 {name=p4 lab=RAMP}
 C {ipin.sym} -300 -680 0 0 {name=p5 lab=VSNS}
 C {opin.sym} -300 -650 0 0 {name=p6 lab=VE}
 C {iopin.sym} -300 -620 0 0 {name=p7 lab=IB}
+C {opin.sym} -300 -590 0 0 {name=p8 lab=FB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MB1 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -770 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=IB}
