@@ -17,23 +17,11 @@ XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x \
           --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: netlist
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/ortrip_core.spice
 
-# ----------------------------------------------------------------------------
-# Operating point hints, remade by hand after a cell changes much
-# ----------------------------------------------------------------------------
-DUMPS   := build/signoff/ophint.sim.opdump/spec/opdump
-CORNERS := build/signoff/ophint_corners/spec/opdump
-
-.PHONY: ophint
-ophint: $(NETLISTS)
-	signoff sim benches/ophint.toml opdump --corner typical --at vdd=1.8,3.3
-	signoff sim benches/ophint.toml opdump --corner slow_cold,slow_hot,fast_hot \
-	    --at vdd=1.8 --out build/signoff/ophint_corners
-	tclsh benches/ophint.tcl $(DUMPS)/typical_vdd_1.8/opdump.txt \
-	    $(DUMPS)/typical_vdd_3.3/opdump.txt $(DUMPS)/typical_vdd_1.8/sweep.raw \
-	    $(CORNERS)/slow_cold_vdd_1.8/opdump.txt $(CORNERS)/slow_hot_vdd_1.8/opdump.txt \
-	    $(CORNERS)/fast_hot_vdd_1.8/opdump.txt > benches/ophint.spice
+# The drawn core's schematic: its own level over the two amplifiers
+build/ortrip_core.spice: spice/ortrip_core.spice build/xschem/ortrip_sum_amp.spice build/xschem/ortrip_ff_amp.spice
+	cat $^ > $@
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem build/home/.xschem
@@ -45,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # ----------------------------------------------------------------------------
 .PHONY: sim
 sim: netlist
-	signoff sim signoff/ortrip.toml function psr --corner typical --samples 1 --out build/sim
+	signoff sim signoff/ortrip.toml function psr --corner typical --samples 0 --out build/sim
 	@cat build/sim/spec/table.md
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 * iq.spice  Supply current at no load after power-up
 * ============================================================================
 .include $ROOT/benches/board.spice
-.include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
 
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
@@ -17,7 +16,6 @@ save v(vout) i(vsupply)
 tran 50n 300u
 meas tran supply_current avg i(vsupply) from=280u to=300u
 meas tran vout_idle      avg v(vout)    from=280u to=300u
-let iq_ua = -1e6 * supply_current
-print iq_ua
+print supply_current vout_idle > iq.rec
 .endc
 .end

@@ -3,9 +3,7 @@
 * load_step.spice  0.1 to 25 mA and back, 10 ns edges
 * ============================================================================
 .include $ROOT/benches/board.spice
-.include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
-.include $ROOT/benches/ophint.spice
 
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip

@@ -81,11 +81,36 @@ proc post::highest {values} {
 # Benches
 # ----------------------------------------------------------------------------
 
+# VOUT at each end of VIN; the row takes the larger error.
 proc post::function {folder} {
     variable target
-    lassign [need [values [file join $folder function.rec]] {vout_mean}] vout
-    measure::figure vout_v $vout
-    measure::figure vout_error_pct [expr {abs([measure::error_pct $vout $target])}]
+    set errors {}
+    set count 0
+    foreach {level_name level vout_name vout} [pairs [file join $folder function.rec]] {
+        if {$level_name ne "vin_level" || $vout_name ne "vout_mean"} {
+            error "record $folder/function.rec is not pairs of vin_level and vout_mean"
+        }
+        set label [string map {. p} [format %g $level]]
+        measure::figure vout_${label}v_v $vout
+        lappend errors [expr {abs([measure::error_pct $vout $target])}]
+        incr count
+    }
+    if {$count != 2} {
+        error "record $folder/function.rec holds $count supplies, not 2"
+    }
+    measure::figure vout_error_pct [post::highest $errors]
+}
+
+# Supply current at no load, judged only in the regulated state: a dead
+# regulator draws less than a working one.
+proc post::iq {folder} {
+    variable target
+    lassign [need [values [file join $folder iq.rec]] {supply_current vout_idle}] current vout
+    if {abs($vout - $target) > 0.02 * $target} {
+        error "VOUT is $vout V at no load, not within 2 % of $target V"
+    }
+    measure::figure vout_idle_v $vout
+    measure::figure iq_ua [expr {-1e6 * $current}]
 }
 
 proc post::regulation {folder} {

@@ -3,9 +3,7 @@
 * psr.spice  Supply rejection at 1 and 10 MHz, transient and .ac
 * ============================================================================
 .include $ROOT/benches/board.spice
-.include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
-.include $ROOT/benches/ophint.spice
 
 .param ripple = 0 ripple_hz = 1e6 load = 25m
 

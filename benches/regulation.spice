@@ -3,9 +3,7 @@
 * regulation.spice  VOUT over load at one VIN
 * ============================================================================
 .include $ROOT/benches/board.spice
-.include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
-.include $ROOT/benches/ophint.spice
 
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip

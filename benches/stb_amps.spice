@@ -3,14 +3,12 @@
 * stb_amps.spice  Summing and feed-forward loops at 0.1 and 25 mA
 * ============================================================================
 .include $ROOT/benches/board.spice
-.include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
-.include $ROOT/benches/ophint.spice
 
 xboard  supply vin vout sense refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns g gfb f ffb open_level
 
-* the open level under the path it has in the macro, so the hints apply
+* the open level under the path it has in the macro
 .subckt open_level VIN VSS VREF VOUT VSNS G GFB F FFB
 xopen   VIN VSS VREF VOUT VSNS G GFB F FFB VIN ortrip_open
 .ends open_level
@@ -22,8 +20,10 @@ iload   vout 0 {load}
 
 * The main loop stays closed at DC and open above a few mHz, so each return
 * ratio below holds the main loop at neither its closed nor its open gain.
-l_fixture sense vsns 1k
-c_fixture vsns 0 1
+* The settling run that finds the operating point makes the fixture small.
+.param fixture_l = 1k fixture_c = 1
+l_fixture sense vsns {fixture_l}
+c_fixture vsns 0 {fixture_c}
 
 * Tian's probes: summing loop from G to GFB, feed-forward loop from F to FFB
 v_sum   gfb g dc 0 ac 0

@@ -3,9 +3,7 @@
 * stb_loop.spice  Main loop return ratio at four loads
 * ============================================================================
 .include $ROOT/benches/board.spice
-.include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
-.include $ROOT/benches/ophint.spice
 
 xboard  supply vin vout sense refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip

@@ -39,22 +39,66 @@ proc op_record {folder bench vout} {
 # Function: the error is a size
 # ----------------------------------------------------------------------------
 
-foreach {name vout expected} {low 1.176 2.0 high 1.224 2.0 dead 0 100.0 exact 1.2 0.0} {
-    test function-$name "VOUT $vout V gives $expected %" -body {
+proc function_record {folder low high} {
+    write [file join $folder function.rec] \
+        "vin_level = 1.8\nvout_mean = $low\nvin_level = 3.3\nvout_mean = $high\n"
+}
+
+foreach {name low high expected} {
+    low       1.176 1.2   2.0
+    high      1.2   1.224 2.0
+    dead      0     1.2   100.0
+    exact     1.2   1.2   0.0
+    low-wins  1.164 1.206 3.0
+    high-wins 1.206 1.164 3.0
+} {
+    test function-$name "VOUT $low and $high V give $expected %" -body {
         set folder [makeDirectory function_$name]
-        write [file join $folder function.rec] "vout_mean = $vout\n"
+        function_record $folder $low $high
         near [dict get [figures function $folder] vout_error_pct] $expected 1e-4
     } -result 1
 }
 
+test function-one-supply {a record with one supply fails} -body {
+    set folder [makeDirectory function_one]
+    write [file join $folder function.rec] "vin_level = 1.8\nvout_mean = 1.2\n"
+    figures function $folder
+} -returnCodes error -match glob -result {*holds 1 supplies*}
+
 test function-garbled {a garbled record fails} -body {
     set folder [makeDirectory function_garbled]
-    write [file join $folder function.rec] "vout_mean = 1.2x\n"
+    function_record $folder 1.2x 1.2
     figures function $folder
 } -returnCodes error -match glob -result {*not 'name = number'*}
 
 test function-missing {a missing record fails} -body {
     figures function [makeDirectory function_missing]
+} -returnCodes error -match glob -result {*missing*}
+
+# ----------------------------------------------------------------------------
+# Quiescent current: only in the regulated state
+# ----------------------------------------------------------------------------
+
+test iq-known {-288 uA of source current is 288 uA drawn} -body {
+    set folder [makeDirectory iq_known]
+    write [file join $folder iq.rec] "supply_current = -2.88e-4\nvout_idle = 1.2003\n"
+    near [dict get [figures iq $folder] iq_ua] 288 1e-6
+} -result 1
+
+test iq-dead {a dead regulator fails, however little it draws} -body {
+    set folder [makeDirectory iq_dead]
+    write [file join $folder iq.rec] "supply_current = -7.15e-5\nvout_idle = 5e-6\n"
+    figures iq $folder
+} -returnCodes error -match glob -result {*not within 2 %*}
+
+test iq-high {VOUT 3 % high fails} -body {
+    set folder [makeDirectory iq_high]
+    write [file join $folder iq.rec] "supply_current = -2.88e-4\nvout_idle = 1.236\n"
+    figures iq $folder
+} -returnCodes error -match glob -result {*not within 2 %*}
+
+test iq-missing {a missing record fails} -body {
+    figures iq [makeDirectory iq_missing]
 } -returnCodes error -match glob -result {*missing*}
 
 # ----------------------------------------------------------------------------

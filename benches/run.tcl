@@ -1,0 +1,302 @@
+# ============================================================================
+# run.tcl  Bench deck run from a settled operating point
+# ============================================================================
+# Usage: tclsh benches/run.tcl BENCH LOADS [PARAM=VALUE ...]
+#
+# Newton reaches this regulator's operating point only from close by, and a
+# hint written for the schematic names nets that the extracted core renames.
+# So the circuit of benches/BENCH.spice is first settled by a pseudo-transient
+# at each load of the comma-separated LOADS, with the PARAM=VALUE overrides
+# (a loop-breaking fixture made small, say). Every node voltage it reaches
+# becomes a .nodeset of the deck itself, picked by the parameter load, and
+# the deck then runs as written. Run by signoff as a command bench, with
+# $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here post.tcl]
+
+namespace eval run {
+    variable settle_time 600u
+    variable ramp_time   10u
+    variable light_load  0.1m
+    variable hold_time   200u
+    variable edge_time   2u
+}
+
+proc run::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc run::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc run::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The deck's circuit and control lines, without its title and .end. The
+# regulator's cells come from signoff's netlist, so nothing may include them.
+proc run::split_deck {path} {
+    variable ::root
+    set circuit {}
+    set control {}
+    set inside 0
+    set lines [split [string map [list {$ROOT} $root] [read_file $path]] \n]
+    foreach line [lrange $lines 1 end] {
+        set word [string tolower [lindex [split [string trim $line]] 0]]
+        if {$word eq ".control"} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend control $line
+        } elseif {$word ne ".end"} {
+            lappend circuit $line
+        }
+        if {$word eq ".endc"} {
+            set inside 0
+        }
+    }
+    if {[llength $control] == 0} {
+        error "$path has no control block"
+    }
+    return [list [join $circuit \n] [join $control \n]]
+}
+
+proc run::deck_head {title} {
+    return "* $title\n.include \"[environment SIGNOFF_HEADER]\"\n.include \"[environment SIGNOFF_NETLIST]\"\n"
+}
+
+# Lines of an ngspice log that make its results worthless, the quiet
+# fallbacks of the operating point included.
+proc run::check_log {path} {
+    set faults {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|error:|aborted|interrupted|timestep too small|stepping failed|non-existent node|no such vector|singular matrix} $line]} {
+            lappend faults [string trim $line]
+        }
+    }
+    if {[llength $faults] > 0} {
+        error "ngspice in [file tail $path]: [join [lrange $faults 0 2] {; }]"
+    }
+}
+
+proc run::ngspice {folder deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        check_log [file join $folder $log]
+        error "ngspice on $deck failed: $message"
+    }
+    check_log [file join $folder $log]
+}
+
+# A SPICE number with its scale suffix (25m, 0.1m) as a plain number.
+proc run::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> number suffix]
+            || ![string is double -strict $number]} {
+        error "not a SPICE number: $text"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+# Node voltages from `wrnodev`, as a dict of node and value.
+proc run::read_nodes {path} {
+    set nodes {}
+    foreach line [split [read_file $path] \n] {
+        if {[string match {\**} $line] || [string trim $line] eq ""} continue
+        if {![regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> node value]
+                || ![string is double -strict $value]} {
+            error "$path: not a node voltage: $line"
+        }
+        # the kit's own subcircuit nodes (a resistor's thermal node, a
+        # capacitor's inner plate) upset Newton when held, so they are left free
+        if {[regexp {\.(dt|[0-9]+)$} $node]} continue
+        dict set nodes $node $value
+    }
+    if {[dict size $nodes] < 10} {
+        error "$path holds only [dict size $nodes] node voltages"
+    }
+    return $nodes
+}
+
+# Node voltages of an ASCII raw file at the point where its scale equals
+# value, the kit's subcircuit nodes left out as in read_nodes.
+proc run::raw_point {path scale value} {
+    set text [read_file $path]
+    if {![regexp {No\. Variables: (\d+)} $text -> count]
+            || ![regexp {Variables:\n(.*?)\nValues:\n(.*)$} $text -> variables values]} {
+        error "$path is no ASCII raw file"
+    }
+    set names {}
+    foreach line [split [string trim $variables] \n] {
+        lappend names [lindex $line 1]
+    }
+    if {[lindex $names 0] ne $scale || [llength $names] != $count} {
+        error "$path: the scale is not $scale"
+    }
+    set numbers [regexp -all -inline {\S+} $values]
+    set width [expr {$count + 1}]
+    if {[llength $numbers] % $width != 0} {
+        error "$path is cut short"
+    }
+    for {set first 0} {$first < [llength $numbers]} {incr first $width} {
+        set point [lrange $numbers [expr {$first + 1}] [expr {$first + $count}]]
+        if {abs([lindex $point 0] - $value) > 1e-6 * abs($value)} continue
+        set result {}
+        foreach name $names number $point {
+            if {[regexp {^v\(([^)#]+)\)$} $name -> node] && ![regexp {\.(dt|[0-9]+)$} $node]
+                    && ![string match n.* $node]} {
+                dict set result $node $number
+            }
+        }
+        if {[dict size $result] < 10} {
+            error "$path holds only [dict size $result] node voltages"
+        }
+        return $result
+    }
+    error "$path has no point at $scale = $value"
+}
+
+# One .nodeset for every node settled at all loads. With several loads the
+# value is picked by the deck's parameter load, halfway between loads on a
+# log scale, so `alterparam load` and `reset` move the start with it.
+proc run::nodesets {loads settled} {
+    set first [lindex $settled 0]
+    set bounds {}
+    set values {}
+    foreach load $loads {
+        lappend values [spice_number $load]
+    }
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend bounds [format %.6g [expr {sqrt($low * $high)}]]
+    }
+    set lines {}
+    foreach node [lsort [dict keys $first]] {
+        set terms {}
+        set missing 0
+        foreach nodes $settled {
+            if {![dict exists $nodes $node]} {
+                set missing 1
+            }
+        }
+        if {$missing} continue
+        if {[llength $settled] == 1} {
+            lappend lines ".nodeset v($node)=[dict get $first $node]"
+            continue
+        }
+        set count [llength $settled]
+        for {set index 0} {$index < $count} {incr index} {
+            set window {}
+            if {$index > 0} {
+                lappend window "(load>=[lindex $bounds [expr {$index - 1}]])"
+            }
+            if {$index < $count - 1} {
+                lappend window "(load<[lindex $bounds $index])"
+            }
+            lappend terms "[join $window *]*[dict get [lindex $settled $index] $node]"
+        }
+        lappend lines ".nodeset v($node)=\{[join $terms +]\}"
+    }
+    return [join $lines \n]
+}
+
+proc run::bench {bench loads overrides} {
+    variable settle_time
+    variable ramp_time
+    variable light_load
+    variable hold_time
+    variable edge_time
+    variable ::root
+    set folder [environment SIGNOFF_DIR]
+    lassign [split_deck [file join $root benches $bench.spice]] circuit control
+    set head [deck_head "ortrip $bench"]
+
+    # A start into a heavy ideal sink is slow and may not settle, so the
+    # circuit settles at the light load, and a transient that steps an extra
+    # sink at VOUT up to each heavier load carries it there.
+    set light [spice_number $light_load]
+    set steps {}
+    foreach load [lsort -real -unique [lmap load $loads {spice_number $load}]] {
+        if {$load < $light} {
+            error "load $load is below the settling load $light_load"
+        }
+        if {$load > $light} {
+            lappend steps $load
+        }
+    }
+    set settle $head$circuit\n
+    if {[llength $overrides] > 0} {
+        append settle ".param [join $overrides { }]\n"
+    }
+    set hold [spice_number $hold_time]
+    set edge [spice_number $edge_time]
+    if {[llength $steps] > 0} {
+        set wave "0 0"
+        set time 0
+        foreach load $steps {
+            set time [expr {$time + $hold}]
+            append wave [format " %.6g %.6g %.6g %.6g" $time [lindex [split $wave] end] \
+                [expr {$time + $edge}] [expr {$load - $light}]]
+        }
+        append settle "isettle vout 0 pwl($wave)\n"
+    }
+    append settle ".control\nalterparam load = $light_load\nreset\n"
+    append settle "optran 0 0 0 100n $settle_time $ramp_time\n"
+    if {[llength $steps] == 0} {
+        append settle "op\nwrnodev settle.ic\n"
+    } else {
+        append settle "tran $hold_time [format %.6g [expr {$hold * ([llength $steps] + 1)}]]\n"
+        append settle "linearize\nset filetype = ascii\nwrite settle.raw\n"
+    }
+    append settle ".endc\n.end\n"
+    write_file [file join $folder settle.sp] $settle
+    cd $folder
+    ngspice $folder settle.sp
+
+    # each load's nodes at the end of its hold
+    set settled {}
+    foreach load $loads {
+        set value [spice_number $load]
+        if {[llength $steps] == 0} {
+            lappend settled [read_nodes [file join $folder settle.ic]]
+            continue
+        }
+        set index 0
+        foreach step $steps {
+            if {$value >= $step * (1 - 1e-9)} {
+                incr index
+            }
+        }
+        lappend settled [raw_point [file join $folder settle.raw] time \
+            [expr {$hold * ($index + 1)}]]
+    }
+    write_file [file join $folder nodeset.spice] "[nodesets $loads $settled]\n"
+
+    # the deck as written, from those nodes
+    write_file [file join $folder bench.sp] \
+        "$head$circuit\n.include nodeset.spice\n$control\n.end\n"
+    ngspice $folder bench.sp
+    post::$bench $folder
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set overrides [lassign $argv bench loads]
+    if {$bench eq "" || $loads eq "" || [info commands post::$bench] eq ""} {
+        puts stderr "usage: tclsh benches/run.tcl BENCH LOADS \[PARAM=VALUE ...\]"
+        exit 1
+    }
+    measure::run { run::bench $bench [split $loads ,] $overrides }
+}
