@@ -200,6 +200,7 @@ proc post::stb_loop {folder} {
 
 proc post::stb_amps {folder} {
     operating_point $folder stb_amps
+    set lowest {}
     foreach amplifier {sum ff} {
         set margins {}
         foreach load {0.1m 25m} {
@@ -211,7 +212,9 @@ proc post::stb_amps {folder} {
             lappend margins $margin
         }
         measure::figure pm_${amplifier}_deg [measure::lowest $margins]
+        lappend lowest [measure::lowest $margins]
     }
+    measure::figure pm_min_deg [measure::lowest $lowest]
 }
 
 proc post::startup {folder} {

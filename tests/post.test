@@ -226,4 +226,57 @@ foreach {name up_min down_max expected} {undershoot 1.17 1.205 30.0 overshoot 1.
     } -result 1
 }
 
+
+# ----------------------------------------------------------------------------
+# Amplifier margins: the lower amplifier sets pm_min_deg
+# ----------------------------------------------------------------------------
+
+# Probe readings of a one-way loop of return ratio H driving the break from
+# 1 mOhm into 1 GOhm, so Tian's formula gives back H itself.
+proc probe_readings {re im} {
+    set zo 1e-3
+    set zi 1e9
+    set k [measure::cdiv [list [expr {$re + $zo / $zi}] $im] {1.0 0.0}]
+    set k1 [list [expr {1 + [lindex $k 0]}] [lindex $k 1]]
+    set a [measure::cdiv [list [expr {-[lindex $k 0]}] [expr {-[lindex $k 1]}]] $k1]
+    set b [measure::cdiv [list [expr {1.0 / $zi}] 0.0] $k1]
+    set shunt [list [expr {$zo + $zi * (1 + $re)}] [expr {$zi * $im}]]
+    set c [measure::cdiv [list [expr {$zi * $zo}] 0.0] $shunt]
+    set d [measure::cdiv [list $zo 0.0] $shunt]
+    return [list $a $b $c $d]
+}
+
+# A record of gain / ((1 + s/p1)(1 + s/p2)) in the layout the deck writes.
+proc loop_record {path gain p1 p2} {
+    set text "frequency loop_a_re loop_a_im loop_b_re loop_b_im loop_c_re loop_c_im loop_d_re loop_d_im\n"
+    for {set k 0} {$k <= 300} {incr k} {
+        set f [expr {10 ** (3 + 6.0 * $k / 300)}]
+        set h [measure::cdiv [list $gain 0.0] [measure::cmul [list 1.0 [expr {$f / $p1}]] [list 1.0 [expr {$f / $p2}]]]]
+        append text $f
+        foreach part [probe_readings {*}$h] {
+            append text " [lindex $part 0] [lindex $part 1]"
+        }
+        append text \n
+    }
+    write $path $text
+}
+
+source [file join $root benches measure.tcl]
+
+foreach {name sum_pole ff_pole lower} {sum-lower 2e6 2e7 sum ff-lower 2e7 2e6 ff} {
+    test amps-$name "the $lower amplifier's lower margin is pm_min_deg" -body {
+        set folder [makeDirectory amps_$name]
+        op_record $folder stb_amps 1.2
+        write [file join $folder stb_amps.op] \
+            "v(vout) = 1.2\nv(xdut.xopen.ramp) = 1.8\nv(vout) = 1.2\nv(xdut.xopen.ramp) = 1.8\n"
+        foreach load {0.1m 25m} {
+            loop_record [file join $folder sum_$load.dat] 1000 1e4 $sum_pole
+            loop_record [file join $folder ff_$load.dat] 1000 1e4 $ff_pole
+        }
+        set figures [figures stb_amps $folder]
+        list [near [dict get $figures pm_min_deg] [dict get $figures pm_${lower}_deg] 1e-9] \
+            [expr {[dict get $figures pm_min_deg] < 40}] [expr {[dict get $figures pm_sum_deg] != [dict get $figures pm_ff_deg]}]
+    } -result {1 1 1}
+}
+
 cleanupTests
