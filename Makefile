@@ -37,6 +37,18 @@ sim: netlist
 	@cat build/sim/spec/table.md
 
 # ----------------------------------------------------------------------------
+# Crossed corners: each block's short bench once at the crossings of the
+# specification's ranges, outside CI (figures in build/crossed/spec/values.csv)
+# ----------------------------------------------------------------------------
+CROSSED := ss_cold_bcs_3v3,ff_hot_wcs_1v8,ff_cold_3v3,sf_room,sf_hot,fs_room,fs_hot,tt_cold_1v8,tt_hot_3v3
+
+.PHONY: crossed
+crossed: netlist
+	signoff sim benches/crossed.toml function bias_startup startup stb_amps stb_loop psr \
+	    --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
+	@cat build/crossed/spec/table.md
+
+# ----------------------------------------------------------------------------
 # Checks: the project's tests, the open list, then sign-off of every
 # configuration (its verdict is the last line)
 # ----------------------------------------------------------------------------
