@@ -138,3 +138,21 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    two ripple transients, and the .ac and operating point run at the
    configuration's 1e-4. At typical the figures did not move (77.40 dB
    transient, 0.04 dB against .ac) and the run takes 50 s.
+
+4.6 Start hints lost at crossed corners and after extraction
+   The fitted hints of 4.1 and 4.2 named 27 nets inside the core, which the
+   flat extracted netlist renames, and ngspice drops a hint on a missing net
+   with a warning only. At crossed corners (sf, ff at -40 C and 3.3 V, tt at
+   -40 C) the first hint set missed, and the failed attempt's error lines
+   voided stb_amps and stb_loop although the circuit regulated. The hints are
+   gone. benches/run.tcl settles each deck's own circuit by a 600 us
+   pseudo-transient at 0.1 mA (the supplies ramped over 10 us), steps an
+   extra sink at VOUT up to each heavier load in a transient with 200 us
+   holds, and writes every node voltage it reaches as a .nodeset of the deck,
+   picked by the parameter load. Newton then converges on its first attempt,
+   and any fallback or stepping message fails the run. The start of a heavy
+   ideal sink is not used, because the first cut never came up into 25 mA of
+   ideal load. Nodes of the kit's own subcircuits (a resistor's thermal node,
+   a capacitor's inner plate) are left free, since holding them made the
+   matrix singular. At typical the scheme gave the same margins as the hints
+   to the last digit (stb_amps, 61.14 and 68.36 degrees).
