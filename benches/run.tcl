@@ -254,7 +254,7 @@ proc run::bench {bench loads overrides} {
         append settle "isettle vout 0 pwl($wave)\n"
     }
     append settle ".control\nalterparam load = $light_load\nreset\n"
-    append settle "optran 0 0 0 100n $settle_time $ramp_time\n"
+    append settle "optran 0 0 0 1u $settle_time $ramp_time\n"
     if {[llength $steps] == 0} {
         append settle "op\nwrnodev settle.ic\n"
     } else {
