@@ -48,11 +48,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout: build/layout/ortrip_core.gds build/ortrip_core.spice
 
-build/layout/ortrip_core.gds: layout/ortrip_core.tcl
+build/layout/ortrip_core.gds: layout/ortrip_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ortrip_core.tcl > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "^ortrip_core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	klayout -zz -rd source=build/layout/ortrip_core_magic.gds -rd target=$@ -r layout/extblock.py
 
 build/ortrip_core.spice: spice/ortrip_core.spice build/xschem/ortrip_sum_amp.spice build/xschem/ortrip_ff_amp.spice
 	cat $^ > $@

@@ -529,6 +529,6 @@ select top cell
 box values 0 0 0 0
 cd $out
 writeall force
-gds write ortrip_core
+gds write ortrip_core_magic
 puts "ortrip_core: [box values]"
 quit -noprompt
