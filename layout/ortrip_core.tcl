@@ -8,8 +8,8 @@
 # ----------------------------------------------------------------------------
 # Device sizes, named as in the schematics (um)
 # ----------------------------------------------------------------------------
-# Widths are totals. The summing pair's 4 + 4 fingers form one ABBA row, and
-# the feed-forward pair is split in two fingers each for the same reason.
+# Widths are totals. Each input pair is one row of fingers, AABBBBAA between
+# two dummies, so the feed-forward pair is drawn in four fingers a side.
 set size {
     sa_MB    {p  40    1.0  4}
     sa_MT    {p  80    1.0  8}
@@ -24,8 +24,8 @@ set size {
     fa_MB2   {p  10    1.0  1}
     fa_MB3   {n  2     1.0  1}
     fa_MT    {n  4     1.0  1}
-    fa_M1    {n  10    0.6  2}
-    fa_M2    {n  10    0.6  2}
+    fa_M1    {n  10    0.6  4}
+    fa_M2    {n  10    0.6  4}
     fa_M3    {p  6     0.5  1}
     fa_M4    {p  6     0.5  1}
     fa_M5    {p  6     0.5  1}
@@ -136,18 +136,20 @@ proc fixed_bbox {cell} {
     return $bbox
 }
 
-# MOS from the kit generator. pins holds column and gate groups with their
-# nets: D (drain columns), DA/DB (pair drains), S, G (top gates), GA/GB (pair
-# gates, top and bottom) and B (well or substrate ring).
+# MOS from the kit generator. pins names the net of each strap: D, S and G
+# for a plain device, DA, DB, S, GA and GB for a pair, and B for the well or
+# substrate ring. Straps run on Metal3 to lanes beside the ring, drains to the
+# left and the rest to the right.
 proc mos {name x0 y0 pins} {
     global size
     lassign [dict get $size $name] kind width length fingers
-    set pair [expr {[dict exists $pins DA]}]
-    if {$pair} {
-        set fingers [expr {2 * $fingers}]
-        set width [expr {2 * $width}]
-    }
+    set pair [dict exists $pins DA]
     set finger_width [expr {double($width) / $fingers}]
+    if {$pair} {
+        # AABBBBAA between two dummy fingers
+        set active [expr {2 * $fingers}]
+        set fingers [expr {$active + 2}]
+    }
     set cell [makecell sg13_hv_${kind}mos w $finger_width l $length nf $fingers \
                   guard 1 topc 1 botc 1 conn_gates 0 full_metal 1]
     lassign [fixed_bbox $cell] bx1 by1 bx2 by2
@@ -159,8 +161,6 @@ proc mos {name x0 y0 pins} {
 
     set col_pitch [expr {$length + 0.38}]
     set half [expr {$finger_width / 2.0}]
-    set dy [expr {$y + $half - 0.6}]
-    set sy [expr {$y - $half + 0.6}]
     set gpad [expr {$y + $half + 0.22}]
     set gbpad [expr {$y - $half - 0.22}]
     set xcol0 [expr {$x - $fingers * $col_pitch / 2.0}]
@@ -172,30 +172,51 @@ proc mos {name x0 y0 pins} {
         rect metal2 [expr {$xc - 0.2}] [expr {$gbpad - 0.6}] [expr {$xc + 0.2}] $gbpad
     }
 
+    # columns and gates of each strap
+    set cols [dict create D {} DA {} DB {} S {}]
+    set gates [dict create G {} GA {} GB {}]
+    if {!$pair} {
+        for {set k 0} {$k <= $fingers} {incr k} {
+            dict lappend cols [expr {$k % 2 ? "S" : "D"}] $k
+        }
+        for {set k 0} {$k < $fingers} {incr k} {dict lappend gates G $k}
+    } else {
+        set quarter [expr {$active / 4}]
+        for {set j 0} {$j < $active} {incr j} {
+            set side [expr {$j < $quarter || $j >= $active - $quarter ? "A" : "B"}]
+            dict lappend gates G$side [expr {$j + 1}]
+            if {$j % 2} {dict lappend cols D$side [expr {$j + 1}]}
+        }
+        dict lappend cols S 0
+        for {set k 1} {$k < $fingers} {incr k 2} {dict lappend cols S $k}
+        dict lappend cols S $fingers
+
+        # dummy gates tied to the outer source columns
+        foreach {k gate} [list 0 0 $fingers [expr {$fingers - 1}]] {
+            set xk [expr {$xcol0 + $k * $col_pitch}]
+            set xg [expr {$xcol0 + ($gate + 0.5) * $col_pitch}]
+            rect metal2 [expr {$xk - 0.1}] [expr {$gpad - 0.3}] [expr {$xk + 0.1}] [expr {$gpad + 0.145}]
+            rect metal2 [expr {min($xk, $xg) - 0.1}] [expr {$gpad - 0.145}] \
+                [expr {max($xk, $xg) + 0.1}] [expr {$gpad + 0.145}]
+        }
+    }
+
+    # a pair's three straps share the upper part of its short fingers
+    set strap_y [dict create \
+        D  [expr {$y + $half - 0.6}] \
+        DA [expr {$y + $half - 0.35}] \
+        DB [expr {$y + $half - 1.15}] \
+        S  [expr {$pair ? $y + $half - 1.95 : $y - $half + 0.6}] \
+        G  [expr {$gpad + 0.4}] \
+        GA [expr {$gpad + 0.4}] \
+        GB [expr {$gbpad - 0.4}]]
+
     set left_lane  [expr {$x + $bx1 - 1.0}]
     set right_lane [expr {$x + $bx2 + 0.7}]
     set right_used 0
     set left_used 0
 
     foreach {group net} $pins {
-        set cols {}
-        set gates {}
-        switch $group {
-            D  {for {set k 0} {$k <= $fingers} {incr k 2} {lappend cols $k}}
-            DA {for {set k 0} {$k <= $fingers} {incr k 4} {lappend cols $k}}
-            DB {for {set k 2} {$k <= $fingers} {incr k 4} {lappend cols $k}}
-            S  {for {set k 1} {$k <= $fingers} {incr k 2} {lappend cols $k}}
-            G  {for {set k 0} {$k < $fingers} {incr k} {lappend gates $k}}
-            GA {for {set k 0} {$k < $fingers} {incr k} {if {$k % 4 == 0 || $k % 4 == 3} {lappend gates $k}}}
-            GB {for {set k 0} {$k < $fingers} {incr k} {if {$k % 4 == 1 || $k % 4 == 2} {lappend gates $k}}}
-        }
-        switch $group {
-            D - DA {set ys $dy; set side left}
-            DB     {set ys [expr {$dy - 0.8}]; set side left}
-            S      {set ys $sy; set side right}
-            G - GA {set ys [expr {$gpad + 0.4}]; set side right}
-            GB     {set ys [expr {$gbpad - 0.4}]; set side right}
-        }
         if {$group eq "B"} {
             # ring tie below the lower left corner
             set tx [expr {$x + $bx1 - 0.3}]
@@ -208,18 +229,15 @@ proc mos {name x0 y0 pins} {
             link up $net $tx $ty metal4
             continue
         }
+        set ys [dict get $strap_y $group]
         set xs {}
-        foreach k $cols {
-            set xc [expr {$xcol0 + $k * $col_pitch}]
-            via 2 $xc $ys
-            lappend xs $xc
+        if {[dict exists $cols $group]} {
+            foreach k [dict get $cols $group] {lappend xs [expr {$xcol0 + $k * $col_pitch}]}
+        } else {
+            foreach k [dict get $gates $group] {lappend xs [expr {$xcol0 + ($k + 0.5) * $col_pitch}]}
         }
-        foreach k $gates {
-            set xc [expr {$xcol0 + ($k + 0.5) * $col_pitch}]
-            via 2 $xc $ys
-            lappend xs $xc
-        }
-        if {$side eq "left"} {
+        foreach xc $xs {via 2 $xc $ys}
+        if {[string index $group 0] eq "D"} {
             set lane [expr {$left_lane - 0.8 * $left_used}]
             incr left_used
         } else {
