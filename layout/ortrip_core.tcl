@@ -320,7 +320,7 @@ box values 0 0 0 0
 set gap 1.0
 
 # channel heights in tracks, one channel above each row
-set channel_tracks {18 44 16 16}
+set channel_tracks {18 44 24}
 set channel_y {}
 
 proc next_row {top} {
@@ -374,7 +374,7 @@ advance [mos fa_MB2  $cursor $base {D fa_nb S VIN G IB_FA B VIN}]
 if {$cursor > $row_right} {set row_right $cursor}
 set base [next_row $top]
 
-# Resistor row. Rs1 : Rs2 : Rs3 interleave as D A B A C A A C A B A D and
+# Network row. Rs1 : Rs2 : Rs3 interleave as D A B A C A A C A B A D and
 # Rff1 : Rff2 as D A B A A A B A D, so each ratio shares one centroid.
 set cursor 0.0
 set top $base
@@ -388,19 +388,16 @@ advance [resistors $cursor $base $res_unit [list $dummy \
     {fa_a1 VINFF} {fa_b1 fa_fn} {fa_a1 fa_a2} {fa_a3 fa_a2} {fa_a3 fa_a4} \
     {fa_b1 FFB} {fa_fn fa_a4} $dummy]]
 advance [resistors $cursor $base $fa_rc_len {{fa_cz fa_y}}]
-if {$cursor > $row_right} {set row_right $cursor}
-set base [next_row $top]
-
-# Capacitor row
-set cursor 0.0
-set top $base
+set networks_right $cursor
 advance [mim $cursor $base $sa_cc_side  sa_cz G]
 advance [mim $cursor $base $fa_cc_side  fa_cz F]
 advance [mim $cursor $base $fa_cff_side fa_zl fa_fn]
+if {$cursor > $row_right} {set row_right $cursor}
 set base [next_row $top]
 
-# Lead resistor, on its side above the capacitors
-set cursor 0.0
+# Lead resistor, on its side above the capacitors, where its ends clear the
+# stubs of the networks below
+set cursor $networks_right
 set top $base
 advance [long_resistor $cursor $base $fa_rz_len {VINFF fa_zl}]
 if {$cursor > $row_right} {set row_right $cursor}
@@ -484,6 +481,12 @@ foreach channel $channels {
         }
         set xs {}
         foreach item [lsearch -all -inline -index 1 $here $net] {
+            foreach other $here {
+                if {[lindex $other 1] ne $net && abs([lindex $other 2] - [lindex $item 2]) < 0.61
+                    && [lindex $other 4] eq [lindex $item 4]} {
+                    error "[lindex $item 1] and [lindex $other 1] meet in channel $channel"
+                }
+            }
             lassign $item - - x y layer
             lappend xs $x
             if {$layer eq "metal4"} {
