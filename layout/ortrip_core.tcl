@@ -418,9 +418,12 @@ foreach net [lsort -unique [lmap item $links {lindex $item 1}]] {
     if {[llength $seen] > 1 && $net ni $global_nets} {lappend global_nets $net}
 }
 
+# VIN and VINFF, which the regulator joins, have their trunks on the right
+# edge, so their tracks cross no shielded trunk
+set supplies {VIN VINFF}
 set trunk_order {}
 foreach net $global_nets {
-    if {$net ni $shielded && $net ne "VSS"} {lappend trunk_order $net}
+    if {$net ni $shielded && $net ni $supplies && $net ne "VSS"} {lappend trunk_order $net}
 }
 lappend trunk_order VSS
 foreach net $shielded {
@@ -433,7 +436,11 @@ foreach net $trunk_order {
     lappend trunk_x [list $net [expr {$x_edge - $pitch * $k}]]
     incr k
 }
-set vss_outer [expr {$x_edge - $pitch * ($k - 1)}]
+set k 0
+foreach net $supplies {
+    lappend trunk_x [list $net [expr {$row_right + 1.0 + $pitch * $k}]]
+    incr k
+}
 
 proc trunks_of {net} {
     global trunk_x
@@ -443,14 +450,18 @@ proc trunks_of {net} {
     }
     return $xs
 }
+set vss_outer [tcl::mathfunc::min {*}[trunks_of VSS]]
 
 set track_y {}
 foreach channel $channels {
     set here [lsearch -all -inline -index 0 $links $channel]
     set nets [lsort -unique [lmap item $here {lindex $item 1}]]
-    set order {}
+    set order [lmap net [concat $supplies VSS] {
+        if {$net ni $nets} continue
+        set net
+    }]
     foreach net $nets {
-        if {$net ni $shielded} {lappend order $net}
+        if {$net ni $shielded && $net ni $order} {lappend order $net}
     }
     foreach net $nets {
         if {$net in $shielded} {lappend order shield $net}

@@ -9,8 +9,7 @@ view.load_layer_props(layers)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.set_config("default-text-size", "2")
+view.set_config("text-visible", "false")
 
 # the heavy implant and marker layers hide the wiring
 hidden = {(14, 0), (7, 0), (44, 0), (111, 0), (189, 4), (52, 0), (28, 0), (31, 0)}
