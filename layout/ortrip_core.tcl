@@ -359,9 +359,11 @@ set base [next_row $top]
 # PMOS row
 set cursor 0.0
 set top $base
-advance [mos sa_MB   $cursor $base {D IB_SA S VIN G IB_SA B VIN}]
-advance [mos sa_MT   $cursor $base {D sa_tail S VIN G IB_SA B VIN}]
+# The summing pair comes first, so the VIN track starts to its right and
+# none of the pair's drops crosses it.
 advance [mos sa_M1   $cursor $base {DA sa_y DB sa_xd S sa_tail GA VE GB sa_sn B sa_tail}]
+advance [mos sa_MT   $cursor $base {D sa_tail S VIN G IB_SA B VIN}]
+advance [mos sa_MB   $cursor $base {D IB_SA S VIN G IB_SA B VIN}]
 advance [mos sa_M6   $cursor $base {D G S VIN G IB_SA B VIN}]
 advance [mos fa_M10  $cursor $base {D F S VIN G IB_FA B VIN}]
 advance [mos fa_MS   $cursor $base {D fa_y S VIN G IB_FA B VIN}]
