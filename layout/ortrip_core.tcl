@@ -1,10 +1,6 @@
 # ============================================================================
 # ortrip_core.tcl  Magic layout of the summing and feed-forward amplifiers
 # ============================================================================
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ortrip_core.tcl
-# Output goes to build/layout (or to $env(LAYOUT_OUT)).
-
 # ----------------------------------------------------------------------------
 # Device sizes, named as in the schematics (um)
 # ----------------------------------------------------------------------------
@@ -56,7 +52,6 @@ set fa_cff_side 19.5
 set pitch      0.8
 set wire       0.4
 set cut        0.3
-set lane_gap   2.5
 set track_base 0.8
 
 # Nets kept between VSS shields, because VIN coupling onto them costs
@@ -146,6 +141,10 @@ proc mos {name x0 y0 pins} {
     set pair [dict exists $pins DA]
     set finger_width [expr {double($width) / $fingers}]
     if {$pair} {
+        set partner [string map {M1 M2} $name]
+        if {[dict get $size $partner] ne [dict get $size $name]} {
+            error "$name and $partner differ, and a pair is drawn from one size"
+        }
         # AABBBBAA between two dummy fingers
         set active [expr {2 * $fingers}]
         set fingers [expr {$active + 2}]
@@ -403,7 +402,6 @@ set cursor $networks_right
 set top $base
 advance [long_resistor $cursor $base $fa_rz_len {VINFF fa_zl}]
 if {$cursor > $row_right} {set row_right $cursor}
-set cell_top $top
 
 # ----------------------------------------------------------------------------
 # Channels and trunks
@@ -553,15 +551,10 @@ foreach net $ports {
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
-if {[info exists env(LAYOUT_OUT)]} {
-    set out $env(LAYOUT_OUT)
-} else {
-    set out build/layout
-}
-file mkdir $out
+file mkdir build/layout
 select top cell
 box values 0 0 0 0
-cd $out
+cd build/layout
 writeall force
 gds write ortrip_core_magic
 puts "ortrip_core: [box values]"
