@@ -1,7 +1,9 @@
 * ortrip start-up bench
 * ============================================================================
-* startup.spice  10 us VIN ramp at 0.1 mA, bias included
+* startup.spice  Starts, dip recovery and shorted output, bias included
 * ============================================================================
+* Every run feeds VIN at a fixed 1.8 or 3.3 V, whatever the corner's vdd, so
+* each corner is started at both ends of the supply range.
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
@@ -9,26 +11,79 @@
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip
 
-vsupply supply 0 pwl(0 0 10u {vdd})
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* VIN rises to vhigh in rise, and dips to 1.0 V for 40 us from dip (1 us
+* edges); a dip at 1 s never comes.
+.param vhigh = 1.8
+.param rise  = 10u
+.param dip   = 1
+.param load  = 0.1m
+.param shunt = 1g
+
+vsupply supply 0 pwl(0 0 {rise} {vhigh} {dip} {vhigh} {dip + 1u} 1.0
++                    {dip + 41u} 1.0 {dip + 42u} {vhigh})
 vref    refsrc 0 0.6
 
-* 0.1 mA sink that gives way below 0.2 V, as an on-chip load does
-bload   vout 0 i = 0.1m * min(max(v(vout) / 0.2, 0), 1)
+* sink that gives way below 0.2 V, as an on-chip load does
+bload   vout 0 i = {load} * min(max(v(vout) / 0.2, 0), 1)
+
+* 0.1 Ohm at the VOUT pin in the shorted runs only
+rshort  vout 0 {shunt}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) v(xdut.g) i(vsupply))
-tran 20n 300u
+save v(vout) v(vin) v(xdut.g) i(vsupply)
+
+* 10 us ramps at both ends of VIN, 0.1 mA
+foreach supply 1.8 3.3
+  alterparam vhigh = $supply
+  reset
+  tran 20n 250u
+  let input_ma = -1e3 * i(vsupply)
+  let vsg = v(vin) - v(xdut.g)
+  let vsd = v(vin) - v(vout)
+  wrdata start_$supply.dat v(vout) input_ma vsg vsd
+  destroy all
+end
+
+* 1 us ramp to 3.3 V
+alterparam vhigh = 3.3
+alterparam rise = 1u
+reset
+tran 20n 150u
+let input_ma = -1e3 * i(vsupply)
 let vsg = v(vin) - v(xdut.g)
 let vsd = v(vin) - v(vout)
-* the VIN current carries the pass current and 0.3 mA of bias
+wrdata fast_ramp.dat v(vout) input_ma vsg vsd
+destroy all
+
+* start at 25 mA, then a dip to 1.0 V at 250 us
+alterparam vhigh = 1.8
+alterparam rise = 10u
+alterparam load = 25m
+alterparam dip = 250u
+reset
+tran 20n 450u
 let input_ma = -1e3 * i(vsupply)
-meas tran vout_peak_v       max v(vout)
-meas tran input_peak_ma     max input_ma
-meas tran pass_vsg_peak_v   max vsg
-meas tran pass_vsd_peak_v   max vsd
-linearize v(vout)
-wrdata startup.dat v(vout)
+let vsg = v(vin) - v(xdut.g)
+let vsd = v(vin) - v(vout)
+wrdata load_dip.dat v(vout) input_ma vsg vsd v(vin)
+destroy all
+
+* shorted VOUT at both ends of VIN
+alterparam load = 0.1m
+alterparam dip = 1
+alterparam shunt = 0.1
+foreach supply 1.8 3.3
+  alterparam vhigh = $supply
+  reset
+  tran 10n 40u
+  let input_ma = -1e3 * i(vsupply)
+  wrdata short_$supply.dat input_ma
+  destroy all
+end
 .endc
 .end

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ============================================================================
-* ortrip_bias.sch  Constant-gm bias, keeper and soft-start ramp
+* ortrip_bias.sch  Constant-gm bias, keeper, ramp and limit reference
 * ============================================================================
 }
 G {}
@@ -25,9 +25,8 @@ T {twice MN4, 10 uA} 1560 670 0 0 0.2 0.2 {}
 T {0.5 uA against MN13} 1260 920 0 0 0.2 0.2 {}
 T {holds K low while VIN is below threshold} 60 1170 0 0 0.2 0.2 {}
 T {1 kOhm on, 4 fF and 0.6 nA off} 360 1170 0 0 0.2 0.2 {}
-T {27 nA, short L tracks MP1 over corners} 660 1170 0 0 0.2 0.2 {}
-T {holds RAMP low until the bias is up} 960 1170 0 0 0.2 0.2 {}
-T {2.2 pF, 0.6 V in 50 us} 1260 1170 0 0 0.2 0.2 {}
+T {presets RAMP to FB until the bias is up} 960 1170 0 0 0.2 0.2 {}
+T {4 pF, 0.6 V in 100 us} 1260 1170 0 0 0.2 0.2 {}
 T {route VGP over the VIN well, a load to VSS costs supply rejection} 1560 1170 0 0 0.2 0.2 {}
 T {runs to three sinks} 360 1420 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VIN}
@@ -37,6 +36,10 @@ C {iopin.sym} -400 -110 0 0 {name=p4 lab=IB_SA}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=IB_FA}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=RAMP}
 C {opin.sym} -400 -20 0 0 {name=p7 lab=G}
+C {ipin.sym} -400 10 0 0 {name=p150 lab=VREF}
+C {ipin.sym} -400 40 0 0 {name=p151 lab=FB}
+C {ipin.sym} -400 70 0 0 {name=p152 lab=LIM}
+C {iopin.sym} -400 100 0 0 {name=p153 lab=ILIM}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=p8 lab=NP1}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=VGP}
@@ -193,17 +196,12 @@ C {lab_pin.sym} 320 1280 0 1 {name=p128 lab=G}
 C {lab_pin.sym} 280 1250 0 0 {name=p129 lab=K}
 C {lab_pin.sym} 320 1220 0 1 {name=p130 lab=VIN}
 C {lab_pin.sym} 320 1250 0 1 {name=p131 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MP7 l=2.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1280 0 1 {name=p132 lab=RAMP}
-C {lab_pin.sym} 580 1250 0 0 {name=p133 lab=VGP}
-C {lab_pin.sym} 620 1220 0 1 {name=p134 lab=VIN}
-C {lab_pin.sym} 620 1250 0 1 {name=p135 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1250 0 0 {name=MN14 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1220 0 1 {name=p136 lab=RAMP}
 C {lab_pin.sym} 880 1250 0 0 {name=p137 lab=X}
-C {lab_pin.sym} 920 1280 0 1 {name=p138 lab=VSS}
+C {lab_pin.sym} 920 1280 0 1 {name=p138 lab=FB}
 C {lab_pin.sym} 920 1250 0 1 {name=p139 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 1250 0 0 {name=C2 model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1250 0 0 {name=C2 model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1220 0 0 {name=p140 lab=RAMP}
 C {lab_pin.sym} 1200 1280 0 0 {name=p141 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 1250 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
@@ -218,3 +216,189 @@ C {lab_pin.sym} 300 1530 0 0 {name=p147 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C6 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 600 1470 0 0 {name=p148 lab=VC}
 C {lab_pin.sym} 600 1530 0 0 {name=p149 lab=VSS}
+T {1 uA tail} 60 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1750 0 0 {name=MFT l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1780 0 1 {name=p1001 lab=FT}
+C {lab_pin.sym} -20 1750 0 0 {name=p1002 lab=VGP}
+C {lab_pin.sym} 20 1720 0 1 {name=p1003 lab=VIN}
+C {lab_pin.sym} 20 1750 0 1 {name=p1004 lab=VIN}
+T {1/4, VSG leaves FO room above VREF plus VGS of MFO} 360 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1750 0 0 {name=MF1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1780 0 1 {name=p1005 lab=FD}
+C {lab_pin.sym} 280 1750 0 0 {name=p1006 lab=VREF}
+C {lab_pin.sym} 320 1720 0 1 {name=p1007 lab=FT}
+C {lab_pin.sym} 320 1750 0 1 {name=p1008 lab=FT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1750 0 0 {name=MF2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1780 0 1 {name=p1009 lab=FO}
+C {lab_pin.sym} 580 1750 0 0 {name=p1010 lab=RS}
+C {lab_pin.sym} 620 1720 0 1 {name=p1011 lab=FT}
+C {lab_pin.sym} 620 1750 0 1 {name=p1012 lab=FT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1750 0 0 {name=MF3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1720 0 1 {name=p1013 lab=FD}
+C {lab_pin.sym} 880 1750 0 0 {name=p1014 lab=FD}
+C {lab_pin.sym} 920 1780 0 1 {name=p1015 lab=VSS}
+C {lab_pin.sym} 920 1750 0 1 {name=p1016 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1750 0 0 {name=MF4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1720 0 1 {name=p1017 lab=FO}
+C {lab_pin.sym} 1180 1750 0 0 {name=p1018 lab=FD}
+C {lab_pin.sym} 1220 1780 0 1 {name=p1019 lab=VSS}
+C {lab_pin.sym} 1220 1750 0 1 {name=p1020 lab=VSS}
+T {wide, weak inversion keeps FO low} 1560 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1750 0 0 {name=MFO l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1720 0 1 {name=p1021 lab=RD}
+C {lab_pin.sym} 1480 1750 0 0 {name=p1022 lab=FO}
+C {lab_pin.sym} 1520 1780 0 1 {name=p1023 lab=RS}
+C {lab_pin.sym} 1520 1750 0 1 {name=p1024 lab=VSS}
+T {300 kOhm, 2 uA from VREF} 60 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RREF1 w=0.5e-6 l=288e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1970 0 0 {name=p1025 lab=RS}
+C {lab_pin.sym} 0 2030 0 0 {name=p1026 lab=RM}
+C {sg13g2_pr/rppd.sym} 100 2000 0 0 {name=RREF2 w=0.5e-6 l=288e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1970 0 0 {name=p1027 lab=RM}
+C {lab_pin.sym} 100 2030 0 0 {name=p1028 lab=VSS}
+T {0.5 pF, dominant pole of the follower} 360 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2000 0 0 {name=CF model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1970 0 0 {name=p1029 lab=FO}
+C {lab_pin.sym} 300 2030 0 0 {name=p1030 lab=VSS}
+T {copy of MPR, 2 uA to the limit} 660 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2000 0 0 {name=MPL l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2030 0 1 {name=p1031 lab=ILIM}
+C {lab_pin.sym} 580 2000 0 0 {name=p1032 lab=RD}
+C {lab_pin.sym} 620 1970 0 1 {name=p1033 lab=VIN}
+C {lab_pin.sym} 620 2000 0 1 {name=p1034 lab=VIN}
+T {1/80 of MPR, 25 nA} 960 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2000 0 0 {name=MPC l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2030 0 1 {name=p1035 lab=RC}
+C {lab_pin.sym} 880 2000 0 0 {name=p1036 lab=RD}
+C {lab_pin.sym} 920 1970 0 1 {name=p1037 lab=VIN}
+C {lab_pin.sym} 920 2000 0 1 {name=p1038 lab=VIN}
+T {off while HOLD is high} 1260 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2000 0 0 {name=MSW l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2030 0 1 {name=p1039 lab=RAMP}
+C {lab_pin.sym} 1180 2000 0 0 {name=p1040 lab=HOLD}
+C {lab_pin.sym} 1220 1970 0 1 {name=p1041 lab=RC}
+C {lab_pin.sym} 1220 2000 0 1 {name=p1042 lab=VIN}
+T {sets the limit before the keeper lets go} 1560 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2000 0 0 {name=MPK l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2030 0 1 {name=p1043 lab=LIM}
+C {lab_pin.sym} 1480 2000 0 0 {name=p1044 lab=K}
+C {lab_pin.sym} 1520 1970 0 1 {name=p1045 lab=VIN}
+C {lab_pin.sym} 1520 2000 0 1 {name=p1046 lab=VIN}
+T {2 nA pull-up} 60 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MHP l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2280 0 1 {name=p1047 lab=HN}
+C {lab_pin.sym} -20 2250 0 0 {name=p1048 lab=VGP}
+C {lab_pin.sym} 20 2220 0 1 {name=p1049 lab=VIN}
+C {lab_pin.sym} 20 2250 0 1 {name=p1050 lab=VIN}
+T {limit active} 360 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2250 0 0 {name=MH1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2220 0 1 {name=p1051 lab=HN}
+C {lab_pin.sym} 280 2250 0 0 {name=p1052 lab=LIM}
+C {lab_pin.sym} 320 2280 0 1 {name=p1053 lab=VSS}
+C {lab_pin.sym} 320 2250 0 1 {name=p1054 lab=VSS}
+T {2 nA pull-up} 660 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2250 0 0 {name=MGP l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2280 0 1 {name=p1055 lab=GF}
+C {lab_pin.sym} 580 2250 0 0 {name=p1056 lab=VGP}
+C {lab_pin.sym} 620 2220 0 1 {name=p1057 lab=VIN}
+C {lab_pin.sym} 620 2250 0 1 {name=p1058 lab=VIN}
+T {trips 0.2 V below threshold, gate at its floor} 960 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2250 0 0 {name=MGF l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2220 0 1 {name=p1059 lab=GF}
+C {lab_pin.sym} 880 2250 0 0 {name=p1060 lab=G}
+C {lab_pin.sym} 920 2280 0 1 {name=p1061 lab=VSS}
+C {lab_pin.sym} 920 2250 0 1 {name=p1062 lab=VSS}
+T {gate at its floor} 1260 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2250 0 0 {name=MH2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2220 0 1 {name=p1063 lab=HN}
+C {lab_pin.sym} 1180 2250 0 0 {name=p1064 lab=GF}
+C {lab_pin.sym} 1220 2280 0 1 {name=p1065 lab=VSS}
+C {lab_pin.sym} 1220 2250 0 1 {name=p1066 lab=VSS}
+T {HOLD inverter} 1560 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2250 0 0 {name=MI1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2280 0 1 {name=p1067 lab=HOLD}
+C {lab_pin.sym} 1480 2250 0 0 {name=p1068 lab=HN}
+C {lab_pin.sym} 1520 2220 0 1 {name=p1069 lab=VIN}
+C {lab_pin.sym} 1520 2250 0 1 {name=p1070 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MI2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 1 {name=p1071 lab=HOLD}
+C {lab_pin.sym} -20 2500 0 0 {name=p1072 lab=HN}
+C {lab_pin.sym} 20 2530 0 1 {name=p1073 lab=VSS}
+C {lab_pin.sym} 20 2500 0 1 {name=p1074 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 2500 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 2470 0 0 {name=p1075 lab=RS}
+C {lab_pin.sym} 300 2530 0 0 {name=p1076 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 2500 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 2470 0 0 {name=p1077 lab=FO}
+C {lab_pin.sym} 600 2530 0 0 {name=p1078 lab=VSS}
+T {wide, keeps MFO out of triode at VIN 1.8 V} 960 2420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2500 0 0 {name=MPR l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2530 0 1 {name=p1079 lab=RD}
+C {lab_pin.sym} 880 2500 0 0 {name=p1080 lab=RD}
+C {lab_pin.sym} 920 2470 0 1 {name=p1081 lab=VIN}
+C {lab_pin.sym} 920 2500 0 1 {name=p1082 lab=VIN}
+T {1.42 V falling, 1.48 V rising, 3 uA at 1.8 V} 60 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2750 0 0 {name=RU1 w=0.5e-6 l=675e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2720 0 0 {name=p1083 lab=VIN}
+C {lab_pin.sym} 0 2780 0 0 {name=p1084 lab=UT}
+C {sg13g2_pr/rppd.sym} 100 2750 0 0 {name=RU2 w=0.5e-6 l=450e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2720 0 0 {name=p1085 lab=UT}
+C {lab_pin.sym} 100 2780 0 0 {name=p1086 lab=UB}
+C {sg13g2_pr/rppd.sym} 200 2750 0 0 {name=RU3 w=0.5e-6 l=29e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2720 0 0 {name=p1087 lab=UB}
+C {lab_pin.sym} 200 2780 0 0 {name=p1088 lab=VSS}
+T {hysteresis, shorts RU3 while VIN is low} 360 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2750 0 0 {name=MUH l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2720 0 1 {name=p1089 lab=UB}
+C {lab_pin.sym} 280 2750 0 0 {name=p1090 lab=UV}
+C {lab_pin.sym} 320 2780 0 1 {name=p1091 lab=VSS}
+C {lab_pin.sym} 320 2750 0 1 {name=p1092 lab=VSS}
+T {0.5 uA comparator, UT above VREF keeps MU1 off and the tail still} 660 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2750 0 0 {name=MUT l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2780 0 1 {name=p1093 lab=UTAIL}
+C {lab_pin.sym} 580 2750 0 0 {name=p1094 lab=VGP}
+C {lab_pin.sym} 620 2720 0 1 {name=p1095 lab=VIN}
+C {lab_pin.sym} 620 2750 0 1 {name=p1096 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2750 0 0 {name=MU1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2780 0 1 {name=p1097 lab=UD}
+C {lab_pin.sym} 880 2750 0 0 {name=p1098 lab=UT}
+C {lab_pin.sym} 920 2720 0 1 {name=p1099 lab=UTAIL}
+C {lab_pin.sym} 920 2750 0 1 {name=p1100 lab=UTAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2750 0 0 {name=MU2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2780 0 1 {name=p1101 lab=UO}
+C {lab_pin.sym} 1180 2750 0 0 {name=p1102 lab=VREF}
+C {lab_pin.sym} 1220 2720 0 1 {name=p1103 lab=UTAIL}
+C {lab_pin.sym} 1220 2750 0 1 {name=p1104 lab=UTAIL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2750 0 0 {name=MU3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2720 0 1 {name=p1105 lab=UD}
+C {lab_pin.sym} 1480 2750 0 0 {name=p1106 lab=UD}
+C {lab_pin.sym} 1520 2780 0 1 {name=p1107 lab=VSS}
+C {lab_pin.sym} 1520 2750 0 1 {name=p1108 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MU4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=p1109 lab=UO}
+C {lab_pin.sym} -20 3000 0 0 {name=p1110 lab=UD}
+C {lab_pin.sym} 20 3030 0 1 {name=p1111 lab=VSS}
+C {lab_pin.sym} 20 3000 0 1 {name=p1112 lab=VSS}
+T {UV is high while VIN is below the threshold} 360 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 3000 0 0 {name=MUI1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3030 0 1 {name=p1113 lab=UV}
+C {lab_pin.sym} 280 3000 0 0 {name=p1114 lab=UO}
+C {lab_pin.sym} 320 2970 0 1 {name=p1115 lab=VIN}
+C {lab_pin.sym} 320 3000 0 1 {name=p1116 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3000 0 0 {name=MUI2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2970 0 1 {name=p1117 lab=UV}
+C {lab_pin.sym} 580 3000 0 0 {name=p1118 lab=UO}
+C {lab_pin.sym} 620 3030 0 1 {name=p1119 lab=VSS}
+C {lab_pin.sym} 620 3000 0 1 {name=p1120 lab=VSS}
+T {keeper on while VIN is low} 960 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 3000 0 0 {name=MNU l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2970 0 1 {name=p1121 lab=K}
+C {lab_pin.sym} 880 3000 0 0 {name=p1122 lab=UV}
+C {lab_pin.sym} 920 3030 0 1 {name=p1123 lab=VSS}
+C {lab_pin.sym} 920 3000 0 1 {name=p1124 lab=VSS}
+T {presets RAMP to FB while VIN is low, wide for VGS near 0.5 V in a dip} 1260 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=MNP l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 1 {name=p1125 lab=RAMP}
+C {lab_pin.sym} 1180 3000 0 0 {name=p1126 lab=UV}
+C {lab_pin.sym} 1220 3030 0 1 {name=p1127 lab=FB}
+C {lab_pin.sym} 1220 3000 0 1 {name=p1128 lab=VSS}
