@@ -189,12 +189,79 @@ proc post::stb_amps {folder} {
     }
 }
 
+# Start-up records: the 10 us starts at both ends of VIN, the 1 us ramp and
+# the 25 mA start with its dip, each as time, VOUT, VIN current, VSG and VSD.
 proc post::startup {folder} {
     variable target
-    set table [measure::read_table [file join $folder startup.dat] {time v(vout)}]
-    set settle [measure::settle_time [dict get $table time] [dict get $table v(vout)] \
-        $target [expr {0.02 * $target}]]
-    measure::figure settle_us [expr {$settle * 1e6}]
+    set band [expr {0.02 * $target}]
+    set columns {time v(vout) input_ma vsg vsd}
+
+    set settles {}
+    set inputs {}
+    set outputs {}
+    set vsgs {}
+    set vsds {}
+    foreach run {start_low start_high fast_ramp} {
+        set table [measure::read_table [file join $folder $run.dat] $columns]
+        set times [dict get $table time]
+        set vout [dict get $table v(vout)]
+        set settle [measure::settle_time $times $vout $target $band]
+        measure::figure ${run}_settle_us [expr {$settle * 1e6}]
+        if {$run ne "fast_ramp"} {
+            lappend settles $settle
+        }
+        lappend inputs [highest [dict get $table input_ma]]
+        lappend outputs [highest $vout]
+        lappend vsgs [highest [dict get $table vsg]]
+        lappend vsds [highest [dict get $table vsd]]
+    }
+
+    # the 25 mA start ends where VIN leaves 1.7 V, the recovery begins where
+    # it last rises through 1.4 V
+    set table [measure::read_table [file join $folder load_dip.dat] [linsert $columns end v(vin)]]
+    set times [dict get $table time]
+    set vout [dict get $table v(vout)]
+    set vin [dict get $table v(vin)]
+    set dip [first_below $times $vin 1.7]
+    set back [last_rise $times $vin 1.4]
+    if {$back <= $dip} {
+        error "VIN never returns from its dip"
+    }
+    lassign [window $times $vout 0 $dip] start_times start_vout
+    set settle [measure::settle_time $start_times $start_vout $target $band]
+    measure::figure load_settle_us [expr {$settle * 1e6}]
+    lassign [window $times $vout $back inf] recovery_times recovery_vout
+    set recovery [measure::settle_time $recovery_times $recovery_vout $target $band]
+    measure::figure recovery_settle_us [expr {($recovery - $back) * 1e6}]
+    lassign [window $times [dict get $table input_ma] $back inf] unused recovery_input
+    measure::figure recovery_input_peak_ma [highest $recovery_input]
+    measure::figure recovery_vout_peak_v [highest $recovery_vout]
+    lappend inputs [highest [dict get $table input_ma]]
+    lappend outputs [highest $vout]
+    lappend vsgs [highest [dict get $table vsg]]
+    lappend vsds [highest [dict get $table vsd]]
+
+    measure::figure settle_us [expr {[highest $settles] * 1e6}]
+    measure::figure input_peak_ma [highest $inputs]
+    measure::figure vout_peak_v [highest $outputs]
+    measure::figure pass_vsg_peak_v [highest $vsgs]
+    measure::figure pass_vsd_peak_v [highest $vsds]
+
+    # shorted VOUT: the limited current, its peak and any ringing
+    set undershoots {}
+    set peaks {}
+    foreach {run name} {short_low limit_low_ma short_high limit_ma} {
+        set table [measure::read_table [file join $folder $run.dat] {time input_ma}]
+        set current [dict get $table input_ma]
+        set final [tail_mean $current]
+        measure::figure $name $final
+        measure::figure ${run}_settle_us [expr {1e6 * [measure::settle_time \
+            [dict get $table time] $current $final [expr {0.05 * $final}]]}]
+        lappend peaks [highest $current]
+        lappend undershoots [undershoot_pct $current $final]
+    }
+    measure::figure short_peak_ma [highest $peaks]
+    measure::figure short_undershoot_pct [highest $undershoots]
 }
 
 proc post::bias_startup {folder} {
@@ -207,6 +274,75 @@ proc post::bias_startup {folder} {
     set settle [measure::settle_time [dict get $table time] $currents $final [expr {0.05 * $final}]]
     measure::figure ib_sa_final_ua [expr {$final * 1e6}]
     measure::figure settle_us [expr {$settle * 1e6}]
+}
+
+# Time at which values first fall below level.
+proc post::first_below {times values level} {
+    foreach time $times value $values {
+        if {$value < $level} {
+            return $time
+        }
+    }
+    error "the record never falls below $level"
+}
+
+# Time at which values last rise through level, interpolated.
+proc post::last_rise {times values level} {
+    set result {}
+    for {set k 1} {$k < [llength $values]} {incr k} {
+        set before [lindex $values [expr {$k - 1}]]
+        set after [lindex $values $k]
+        if {$before < $level && $after >= $level} {
+            set t0 [lindex $times [expr {$k - 1}]]
+            set t1 [lindex $times $k]
+            set result [expr {$t0 + ($t1 - $t0) * ($level - $before) / ($after - $before)}]
+        }
+    }
+    if {$result eq ""} {
+        error "the record never rises through $level"
+    }
+    return $result
+}
+
+# The samples with from <= time < to, as {times values}.
+proc post::window {times values from to} {
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values {
+        if {$time >= $from && $time < $to} {
+            lappend kept_times $time
+            lappend kept_values $value
+        }
+    }
+    if {[llength $kept_times] < 2} {
+        error "the record holds no samples from $from to $to s"
+    }
+    return [list $kept_times $kept_values]
+}
+
+# Mean of the last tenth of a record, its settled value.
+proc post::tail_mean {values} {
+    set count [llength $values]
+    if {$count < 10} {
+        error "a record of $count samples has no settled tail"
+    }
+    set tail [lrange $values [expr {$count - $count / 10}] end]
+    return [expr {[::tcl::mathop::+ {*}$tail] / double([llength $tail])}]
+}
+
+# Deepest fall below final after the peak, in percent of final. A limit
+# loop that settles from above without ringing gives 0.
+proc post::undershoot_pct {values final} {
+    if {$final <= 0} {
+        error "undershoot: final value $final is not positive"
+    }
+    set peak 0
+    for {set k 1} {$k < [llength $values]} {incr k} {
+        if {[lindex $values $k] > [lindex $values $peak]} { set peak $k }
+    }
+    set after [lrange $values $peak end]
+    set deepest [measure::lowest $after]
+    return [expr {max(0.0, 100.0 * ($final - $deepest) / $final)}]
 }
 
 # ----------------------------------------------------------------------------

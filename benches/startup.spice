@@ -38,16 +38,23 @@ set wr_vecnames
 save v(vout) v(vin) v(xdut.g) i(vsupply)
 
 * 10 us ramps at both ends of VIN, 0.1 mA
-foreach supply 1.8 3.3
-  alterparam vhigh = $supply
-  reset
-  tran 20n 250u
-  let input_ma = -1e3 * i(vsupply)
-  let vsg = v(vin) - v(xdut.g)
-  let vsd = v(vin) - v(vout)
-  wrdata start_$supply.dat v(vout) input_ma vsg vsd
-  destroy all
-end
+alterparam vhigh = 1.8
+reset
+tran 20n 250u
+let input_ma = -1e3 * i(vsupply)
+let vsg = v(vin) - v(xdut.g)
+let vsd = v(vin) - v(vout)
+wrdata start_low.dat v(vout) input_ma vsg vsd
+destroy all
+
+alterparam vhigh = 3.3
+reset
+tran 20n 250u
+let input_ma = -1e3 * i(vsupply)
+let vsg = v(vin) - v(xdut.g)
+let vsd = v(vin) - v(vout)
+wrdata start_high.dat v(vout) input_ma vsg vsd
+destroy all
 
 * 1 us ramp to 3.3 V
 alterparam vhigh = 3.3
@@ -66,7 +73,7 @@ alterparam rise = 10u
 alterparam load = 25m
 alterparam dip = 250u
 reset
-tran 20n 450u
+tran 20n 400u
 let input_ma = -1e3 * i(vsupply)
 let vsg = v(vin) - v(xdut.g)
 let vsd = v(vin) - v(vout)
@@ -77,13 +84,18 @@ destroy all
 alterparam load = 0.1m
 alterparam dip = 1
 alterparam shunt = 0.1
-foreach supply 1.8 3.3
-  alterparam vhigh = $supply
-  reset
-  tran 10n 40u
-  let input_ma = -1e3 * i(vsupply)
-  wrdata short_$supply.dat input_ma
-  destroy all
-end
+alterparam vhigh = 1.8
+reset
+tran 10n 40u
+let input_ma = -1e3 * i(vsupply)
+wrdata short_low.dat input_ma
+destroy all
+
+alterparam vhigh = 3.3
+reset
+tran 10n 40u
+let input_ma = -1e3 * i(vsupply)
+wrdata short_high.dat input_ma
+destroy all
 .endc
 .end
