@@ -222,7 +222,7 @@ proc post::startup {folder} {
     set times [dict get $table time]
     set vout [dict get $table v(vout)]
     set vin [dict get $table v(vin)]
-    set dip [first_below $times $vin 1.7]
+    set dip [first_fall $times $vin 1.7]
     set back [last_rise $times $vin 1.4]
     if {$back <= $dip} {
         error "VIN never returns from its dip"
@@ -276,14 +276,14 @@ proc post::bias_startup {folder} {
     measure::figure settle_us [expr {$settle * 1e6}]
 }
 
-# Time at which values first fall below level.
-proc post::first_below {times values level} {
-    foreach time $times value $values {
-        if {$value < $level} {
-            return $time
+# Time at which values first fall through level.
+proc post::first_fall {times values level} {
+    for {set k 1} {$k < [llength $values]} {incr k} {
+        if {[lindex $values [expr {$k - 1}]] >= $level && [lindex $values $k] < $level} {
+            return [lindex $times $k]
         }
     }
-    error "the record never falls below $level"
+    error "the record never falls through $level"
 }
 
 # Time at which values last rise through level, interpolated.

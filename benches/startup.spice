@@ -40,7 +40,7 @@ save v(vout) v(vin) v(xdut.g) i(vsupply)
 * 10 us ramps at both ends of VIN, 0.1 mA
 alterparam vhigh = 1.8
 reset
-tran 20n 250u
+tran 50n 250u
 let input_ma = -1e3 * i(vsupply)
 let vsg = v(vin) - v(xdut.g)
 let vsd = v(vin) - v(vout)
@@ -49,7 +49,7 @@ destroy all
 
 alterparam vhigh = 3.3
 reset
-tran 20n 250u
+tran 50n 250u
 let input_ma = -1e3 * i(vsupply)
 let vsg = v(vin) - v(xdut.g)
 let vsd = v(vin) - v(vout)
@@ -60,7 +60,7 @@ destroy all
 alterparam vhigh = 3.3
 alterparam rise = 1u
 reset
-tran 20n 150u
+tran 50n 120u
 let input_ma = -1e3 * i(vsupply)
 let vsg = v(vin) - v(xdut.g)
 let vsd = v(vin) - v(vout)
@@ -73,7 +73,7 @@ alterparam rise = 10u
 alterparam load = 25m
 alterparam dip = 250u
 reset
-tran 20n 400u
+tran 50n 360u
 let input_ma = -1e3 * i(vsupply)
 let vsg = v(vin) - v(xdut.g)
 let vsd = v(vin) - v(vout)
@@ -86,14 +86,14 @@ alterparam dip = 1
 alterparam shunt = 0.1
 alterparam vhigh = 1.8
 reset
-tran 10n 40u
+tran 20n 40u
 let input_ma = -1e3 * i(vsupply)
 wrdata short_low.dat input_ma
 destroy all
 
 alterparam vhigh = 3.3
 reset
-tran 10n 40u
+tran 20n 40u
 let input_ma = -1e3 * i(vsupply)
 wrdata short_high.dat input_ma
 destroy all

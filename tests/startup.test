@@ -70,7 +70,9 @@ proc short_record {path peak final ring} {
 # to 1.0 V and back at 1.21 V peak, settled 20 us after VIN returns.
 proc load_dip_record {path} {
     record $path "time v(vout) input_ma vsg vsd v(vin)" 1e-6 400e-6 {
-        if {$t < 250e-6} {
+        if {$t < 10e-6} {
+            set vin [expr {1.8 * $t / 10e-6}]
+        } elseif {$t < 250e-6} {
             set vin 1.8
         } elseif {$t < 251e-6} {
             set vin [expr {1.8 - 0.8 * ($t - 250e-6) / 1e-6}]
@@ -170,10 +172,18 @@ test startup-unsettled {a start that never reaches the band fails} -body {
 test startup-no-return {a dip record whose VIN never returns fails} -body {
     set folder [startup_folder startup_no_return {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
     record [file join $folder load_dip.dat] "time v(vout) input_ma vsg vsd v(vin)" 1e-6 400e-6 {
-        list $t [ramp_vout $t 120e-6] 25.0 1.1 0.6 [expr {$t < 250e-6 ? 1.8 : 1.0}]
+        list $t [ramp_vout $t 120e-6] 25.0 1.1 0.6 [expr {$t < 10e-6 ? 0.18e6 * $t : $t < 250e-6 ? 1.8 : 1.0}]
     }
     figures startup $folder
-} -returnCodes error -match glob -result {*never rises*}
+} -returnCodes error -match glob -result {*never returns*}
+
+test startup-no-dip {a dip record whose VIN never falls fails} -body {
+    set folder [startup_folder startup_no_dip {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
+    record [file join $folder load_dip.dat] "time v(vout) input_ma vsg vsd v(vin)" 1e-6 400e-6 {
+        list $t [ramp_vout $t 120e-6] 25.0 1.1 0.6 [expr {$t < 10e-6 ? 0.18e6 * $t : 1.8}]
+    }
+    figures startup $folder
+} -returnCodes error -match glob -result {*never falls*}
 
 test startup-missing {a missing short record fails} -body {
     set folder [startup_folder startup_missing {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
