@@ -9,10 +9,10 @@
 
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 
-xbias   vin 0 ea_line sa_line ff_line ramp g vref fb lim ilim  ortrip_bias
+xbias   vin 0 ea_line sa_line ff_line ramp g vref fb lim ilim near  ortrip_bias
 xerror  vin 0 vref ramp vsns ve ib_ea fb                       ortrip_error_amp
 xcore   vin 0 ve vsns vin g g f f ib_sa ib_ff lim              ortrip_core
-xpass   vin g vout 0 ilim lim                                  ortrip_pass
+xpass   vin g vout 0 ilim lim near                             ortrip_pass
 
 v_ea    ib_ea ea_line 0
 v_sa    ib_sa sa_line 0

@@ -6,10 +6,10 @@
 * Open level: internal loops and the feed-forward input brought out
 * ----------------------------------------------------------------------------
 .subckt ortrip_open VIN VSS VREF VOUT VSNS G GFB F FFB VINFF
-xbias  VIN VSS IB_EA IB_SA IB_FA RAMP G VREF FB LIM ILIM ortrip_bias
+xbias  VIN VSS IB_EA IB_SA IB_FA RAMP G VREF FB LIM ILIM NEAR ortrip_bias
 xerror VIN VSS VREF RAMP VSNS VE IB_EA FB               ortrip_error_amp
 xcore  VIN VSS VE VSNS VINFF G GFB F FFB IB_SA IB_FA LIM ortrip_core
-xpass  VIN G VOUT VSS ILIM LIM                          ortrip_pass
+xpass  VIN G VOUT VSS ILIM LIM NEAR                     ortrip_pass
 
 * wire loads between blocks
 xwire_ve    VE    VSS cparasitic C=50f
@@ -21,6 +21,7 @@ xwire_f     F     VSS cparasitic C=50f
 xwire_sns   VSNS  VSS cparasitic C=100f
 xwire_lim   LIM   VSS cparasitic C=50f
 xwire_ilim  ILIM  VSS cparasitic C=30f
+xwire_near  NEAR  VSS cparasitic C=30f
 xwire_fb    FB    VSS cparasitic C=20f
 xwire_vref  VREF  VSS cparasitic C=20f
 .ends ortrip_open

@@ -18,6 +18,7 @@ C {iopin.sym} -300 -80 0 0 {name=p3 lab=VOUT}
 C {iopin.sym} -300 -50 0 0 {name=p4 lab=VSS}
 C {iopin.sym} -300 -20 0 0 {name=p11 lab=ILIM}
 C {opin.sym} -300 10 0 0 {name=p12 lab=LIM}
+C {opin.sym} -300 40 0 0 {name=p13 lab=NEAR}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=400u ng=40 m=11 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p5 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=p6 lab=G}
@@ -76,3 +77,15 @@ T {1 pF, integrates the excess sense current} 960 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CS model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 470 0 0 {name=p131 lab=LZ}
 C {lab_pin.sym} 900 530 0 0 {name=p132 lab=VSS}
+T {copy of MPS} 60 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MPS2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 780 0 1 {name=p201 lab=NEAR}
+C {lab_pin.sym} -20 750 0 0 {name=p202 lab=P}
+C {lab_pin.sym} 20 720 0 1 {name=p203 lab=VIN}
+C {lab_pin.sym} 20 750 0 1 {name=p204 lab=VIN}
+T {0.9 x MREF, NEAR rises at 0.9 I_LIM and holds the ramp} 360 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MREF2 l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 720 0 1 {name=p205 lab=NEAR}
+C {lab_pin.sym} 280 750 0 0 {name=p206 lab=ILIM}
+C {lab_pin.sym} 320 780 0 1 {name=p207 lab=VSS}
+C {lab_pin.sym} 320 750 0 1 {name=p208 lab=VSS}
