@@ -154,6 +154,28 @@ proc post::psr {folder} {
     measure::figure ea_input_coupling_db [expr {20.0 * log10($input)}]
 }
 
+# Supply rejection from .ac with the feed-forward input live and held. The
+# held run must show its input still and the live run its input moving.
+proc post::psr_ac {folder} {
+    operating_point $folder psr_ac
+    set record [values [file join $folder psr_ac.rec]]
+    foreach feed {live held} {
+        lassign [need $record [list ${feed}_vin_1mhz ${feed}_vout_1mhz ${feed}_vin_10mhz \
+            ${feed}_vout_10mhz ${feed}_gate_ratio_10mhz ${feed}_gate_phase_10mhz \
+            ${feed}_feed_1mhz]] vin1 vout1 vin10 vout10 gate_ratio gate_phase feed_size
+        if {$feed eq "live" && abs($feed_size - 1.0) > 0.01} {
+            error "feed-forward input moves $feed_size of VIN in the live run"
+        }
+        if {$feed eq "held" && $feed_size > 1e-6} {
+            error "feed-forward input moves $feed_size of VIN in the held run"
+        }
+        measure::figure psr_${feed}_1mhz_db [expr {20.0 * log10($vin1 / $vout1)}]
+        measure::figure psr_${feed}_10mhz_db [expr {20.0 * log10($vin10 / $vout10)}]
+        measure::figure gate_ratio_${feed}_10mhz $gate_ratio
+        measure::figure gate_phase_${feed}_10mhz_deg $gate_phase
+    }
+}
+
 # Load as the decks spell it, and as a figure name spells it
 proc post::load_name {load} {
     return [string map {. p} $load]a
