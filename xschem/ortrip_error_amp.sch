@@ -16,57 +16,57 @@ C {ipin.sym} -300 -680 0 0 {name=p5 lab=VSNS}
 C {opin.sym} -300 -650 0 0 {name=p6 lab=VE}
 C {iopin.sym} -300 -620 0 0 {name=p7 lab=IB}
 C {opin.sym} -300 -590 0 0 {name=p8 lab=FB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MB1 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MB1 l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -770 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 -830 0 1 {name=l3 lab=VIN}
 C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=VIN}
-T {4 units of 5/2, IB diode} -60 -755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 -800 0 0 {name=MB2 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4 units of 20/2, IB diode; wide units keep every mirror near 0.1 V VDSAT} -60 -755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 -800 0 0 {name=MB2 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -770 0 1 {name=l5 lab=VBN}
 C {lab_pin.sym} 230 -800 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 270 -830 0 1 {name=l7 lab=VIN}
 C {lab_pin.sym} 270 -800 0 1 {name=l8 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -800 0 0 {name=MB3 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -800 0 0 {name=MB3 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -770 0 1 {name=l9 lab=VCN}
 C {lab_pin.sym} 480 -800 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 520 -830 0 1 {name=l11 lab=VIN}
 C {lab_pin.sym} 520 -800 0 1 {name=l12 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 -800 0 0 {name=MT l=2u w=70u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 -800 0 0 {name=MT l=2u w=280u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -770 0 1 {name=l13 lab=TM}
 C {lab_pin.sym} 730 -800 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 770 -830 0 1 {name=l15 lab=VIN}
 C {lab_pin.sym} 770 -800 0 1 {name=l16 lab=VIN}
-T {14 units, 35 uA tail} 690 -755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 -650 0 0 {name=MT2 l=0.5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {14 units, 24 to 53 uA tail} 690 -755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 -650 0 0 {name=MT2 l=1u w=140u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -620 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 730 -650 0 0 {name=l18 lab=VCP}
 C {lab_pin.sym} 770 -680 0 1 {name=l19 lab=TM}
 C {lab_pin.sym} 770 -650 0 1 {name=l20 lab=TM}
-T {tail cascode, keeps VIN ripple off TAIL} 690 -605 0 0 0.2 0.2 {}
+T {tail cascode at the density of MB8, keeps VIN ripple off TAIL} 690 -605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 -550 0 0 {name=MB4 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -580 0 1 {name=l21 lab=VBN}
 C {lab_pin.sym} 230 -550 0 0 {name=l22 lab=VBN}
 C {lab_pin.sym} 270 -520 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 270 -550 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -550 0 0 {name=MB5 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -550 0 0 {name=MB5 l=1u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -580 0 1 {name=l25 lab=VCN}
 C {lab_pin.sym} 480 -550 0 0 {name=l26 lab=VCN}
 C {lab_pin.sym} 520 -520 0 1 {name=l27 lab=NX}
 C {lab_pin.sym} 520 -550 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -400 0 0 {name=MB6 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -400 0 0 {name=MB6 l=2.7u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 1 {name=l29 lab=NX}
 C {lab_pin.sym} 480 -400 0 0 {name=l30 lab=VCN}
 C {lab_pin.sym} 520 -370 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 520 -400 0 1 {name=l32 lab=VSS}
-T {triode, puts the fold nodes near 0.23 V} 440 -355 0 0 0.2 0.2 {}
+T {triode, fold nodes 0.17 V at slow_cold, 0.29 V at fast_hot} 440 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MB7 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l33 lab=PX}
 C {lab_pin.sym} -20 -400 0 0 {name=l34 lab=VCP}
 C {lab_pin.sym} 20 -430 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 20 -400 0 1 {name=l36 lab=VIN}
-T {triode, sets top source VSD near 0.27 V} -60 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MB8 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {triode, sets top source and tail VSD near 0.25 V at slow_cold} -60 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MB8 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -220 0 1 {name=l37 lab=VCP}
 C {lab_pin.sym} -20 -250 0 0 {name=l38 lab=VCP}
 C {lab_pin.sym} 20 -280 0 1 {name=l39 lab=PX}
@@ -93,46 +93,46 @@ C {lab_pin.sym} 1380 -500 0 0 {name=l54 lab=RAMP}
 C {lab_pin.sym} 1420 -530 0 1 {name=l55 lab=TAIL}
 C {lab_pin.sym} 1420 -500 0 1 {name=l56 lab=TAIL}
 T {RAMP device, same size so start-up gain matches} 1340 -455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=M4 l=3u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=M4 l=1.6u w=160u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l57 lab=FOLDL}
 C {lab_pin.sym} 780 -100 0 0 {name=l58 lab=MIRROR}
 C {lab_pin.sym} 820 -70 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 820 -100 0 1 {name=l60 lab=VSS}
-T {60/3 trades offset against mirror pole (VIN ripple at VE)} 740 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=M5 l=3u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {160/1.6 weak inversion for headroom; a larger gate slows the mirror and lets VIN ripple reach VE} 740 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=M5 l=1.6u w=160u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l61 lab=FOLDR}
 C {lab_pin.sym} 1080 -100 0 0 {name=l62 lab=MIRROR}
 C {lab_pin.sym} 1120 -70 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1120 -100 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -250 0 0 {name=M6 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -250 0 0 {name=M6 l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 1 {name=l65 lab=MIRROR}
 C {lab_pin.sym} 780 -250 0 0 {name=l66 lab=VCN}
 C {lab_pin.sym} 820 -220 0 1 {name=l67 lab=FOLDL}
 C {lab_pin.sym} 820 -250 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -250 0 0 {name=M7 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -250 0 0 {name=M7 l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -280 0 1 {name=l69 lab=VE}
 C {lab_pin.sym} 1080 -250 0 0 {name=l70 lab=VCN}
 C {lab_pin.sym} 1120 -220 0 1 {name=l71 lab=FOLDR}
 C {lab_pin.sym} 1120 -250 0 1 {name=l72 lab=VSS}
 T {Mirror on VSS side: VIN injections in both branches cancel at VE} 760 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -800 0 0 {name=M8 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -800 0 0 {name=M8 l=2u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -770 0 1 {name=l73 lab=PL}
 C {lab_pin.sym} 1680 -800 0 0 {name=l74 lab=IB}
 C {lab_pin.sym} 1720 -830 0 1 {name=l75 lab=VIN}
 C {lab_pin.sym} 1720 -800 0 1 {name=l76 lab=VIN}
-T {1 unit, 2.5 uA} 1640 -755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -800 0 0 {name=M9 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3 units, 5.3 uA folded at slow_cold} 1640 -755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -800 0 0 {name=M9 l=2u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -770 0 1 {name=l77 lab=PR}
 C {lab_pin.sym} 1980 -800 0 0 {name=l78 lab=IB}
 C {lab_pin.sym} 2020 -830 0 1 {name=l79 lab=VIN}
 C {lab_pin.sym} 2020 -800 0 1 {name=l80 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -650 0 0 {name=M10 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -650 0 0 {name=M10 l=1u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -620 0 1 {name=l81 lab=MIRROR}
 C {lab_pin.sym} 1680 -650 0 0 {name=l82 lab=VCP}
 C {lab_pin.sym} 1720 -680 0 1 {name=l83 lab=PL}
 C {lab_pin.sym} 1720 -650 0 1 {name=l84 lab=PL}
 T {wells on PL and PR, never VIN, for PSR at VE} 1640 -605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -650 0 0 {name=M11 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -650 0 0 {name=M11 l=1u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -620 0 1 {name=l85 lab=VE}
 C {lab_pin.sym} 1980 -650 0 0 {name=l86 lab=VCP}
 C {lab_pin.sym} 2020 -680 0 1 {name=l87 lab=PR}

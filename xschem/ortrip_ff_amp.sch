@@ -89,7 +89,7 @@ C {lab_pin.sym} 770 30 0 1 {name=l60 lab=F}
 C {lab_pin.sym} 730 0 0 0 {name=l61 lab=IB}
 C {lab_pin.sym} 770 -30 0 1 {name=l62 lab=VIN}
 C {lab_pin.sym} 770 0 0 1 {name=l63 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 250 0 0 {name=M9 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 250 0 0 {name=M9 l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 220 0 1 {name=l64 lab=F}
 C {lab_pin.sym} 730 250 0 0 {name=l65 lab=Y}
 C {lab_pin.sym} 770 280 0 1 {name=l66 lab=VSS}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 950 220 0 0 {name=l70 lab=CZ}
 C {lab_pin.sym} 950 280 0 0 {name=l71 lab=F}
 T {6 k above 1/gm9 keeps the zero in the left half plane} 1000 90 0 0 0.2 0.2 {}
 T {0.38 pF sets fc near 13 MHz at noise gain 1.4} 1000 240 0 0 0.2 0.2 {}
-T {NMOS sink takes the VINFF current at 3.3 V} 810 280 0 0 0.2 0.2 {}
+T {NMOS sink takes the VINFF current at 3.3 V, 50/1 stays saturated at 92 uA} 810 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RF1a w=1e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l72 lab=VINFF}
 C {lab_pin.sym} 1200 30 0 0 {name=l73 lab=A1}
