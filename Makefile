@@ -49,6 +49,44 @@ sim: netlist
 	@cat build/sim/spec/table.md
 
 # ----------------------------------------------------------------------------
+# Design review runs, outside sign-off: the amplifier margins without the
+# feed-forward lead beside those with it, and PSR against VIN coupling
+# ----------------------------------------------------------------------------
+REVIEW  := build/review
+REVIEWS := typical slow_cold slow_hot fast_hot
+
+# The lead comes out of a patched copy of the netlist, never the product.
+$(REVIEW)/no_lead/ortrip_ff_amp.spice: build/xschem/ortrip_ff_amp.spice benches/no_ff_lead.patch $(NETLISTS)
+	@mkdir -p $(REVIEW)/no_lead
+	cp $(NETLISTS) $(REVIEW)/no_lead/
+	patch -s -o $@ $< benches/no_ff_lead.patch
+	! grep -q -E '^X(RZ|CFF) ' $@
+
+$(REVIEW)/no_lead.toml: signoff/ortrip.toml
+	@mkdir -p $(REVIEW)
+	sed 's#build/xschem/{cell}#$(REVIEW)/no_lead/{cell}#' $< > $@
+	grep -q '$(REVIEW)/no_lead/{cell}' $@
+
+$(REVIEW)/review.toml: signoff/ortrip.toml
+	@mkdir -p $(REVIEW)
+	{ cat $<; printf '\n[[bench]]\nname = "psr_coupling"\ndeck = "benches/psr_coupling.spice"\npost = "tclsh benches/post.tcl psr_coupling"\n'; } > $@
+
+.PHONY: review-ff-lead review-coupling
+review-ff-lead: $(NETLISTS) $(REVIEW)/no_lead/ortrip_ff_amp.spice $(REVIEW)/no_lead.toml
+	@for corner in $(REVIEWS); do \
+	    signoff sim signoff/ortrip.toml stb_amps --corner $$corner --samples 0 -j 2 \
+	        --out $(REVIEW)/lead_$$corner > $(REVIEW)/lead_$$corner.log || exit 1; \
+	    signoff sim $(REVIEW)/no_lead.toml stb_amps --corner $$corner --samples 0 -j 2 \
+	        --out $(REVIEW)/no_lead_$$corner > $(REVIEW)/no_lead_$$corner.log || exit 1; \
+	done
+	tclsh benches/review.tcl stb_amps $(REVIEW) \
+	    "pm_sum_deg pm_ff_deg crossing_sum_25ma_mhz crossing_ff_25ma_mhz" "lead no_lead" "$(REVIEWS)"
+
+review-coupling: $(NETLISTS) $(REVIEW)/review.toml
+	signoff sim $(REVIEW)/review.toml psr_coupling --corner typical --samples 0 -j 2 \
+	    --out $(REVIEW)/coupling
+
+# ----------------------------------------------------------------------------
 # Checks: the project's tests, the open list, then sign-off of every
 # configuration (its verdict is the last line)
 # ----------------------------------------------------------------------------

@@ -176,6 +176,29 @@ proc post::psr_ac {folder} {
     }
 }
 
+# Supply rejection at 1 MHz with 1, 3 and 10 fF from VIN onto FB, the
+# reference gate and VE, and one transient against its .ac figure.
+proc post::psr_coupling {folder} {
+    operating_point $folder psr_coupling
+    set record [values [file join $folder psr_coupling.rec]]
+    lassign [need $record {none_1mhz tran_t0}] none t0
+    measure::figure psr_none_db [expr {20.0 * log10($none)}]
+    foreach net {fb vrefg ve} {
+        foreach size {1 3 10} {
+            lassign [need $record [list ${net}_${size}ff_1mhz]] ratio
+            measure::figure psr_${net}_${size}ff_db [expr {20.0 * log10($ratio)}]
+        }
+    }
+
+    lassign [need $record {fb_10ff_1mhz}] ratio
+    set ac [expr {20.0 * log10($ratio)}]
+    set table [measure::read_table [file join $folder psr_coupling_tran.dat] {time v(vin) v(vout)}]
+    set tran [measure::psr_db [dict get $table time] [dict get $table v(vin)] \
+        [dict get $table v(vout)] 1e6 $t0 10]
+    measure::figure psr_fb_10ff_tran_db $tran
+    measure::figure crosscheck_db [measure::distance $tran $ac]
+}
+
 # Load as the decks spell it, and as a figure name spells it
 proc post::load_name {load} {
     return [string map {. p} $load]a
