@@ -168,6 +168,103 @@ test psr-crosscheck-above {.ac 10 dB above the transient also counts 10 dB} -bod
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Supply rejection with the feed-forward input live and held
+# ----------------------------------------------------------------------------
+
+proc psr_ac_folder {name live_feed held_feed} {
+    set folder [makeDirectory psr_ac_$name]
+    op_record $folder psr_ac 1.2
+    write [file join $folder psr_ac.rec] [join [list \
+        "live_vin_1mhz = 1" "live_vout_1mhz = 1e-4" "live_vin_10mhz = 2" \
+        "live_vout_10mhz = 0.04" "live_gate_ratio_10mhz = 2.4" \
+        "live_gate_phase_10mhz = -94" "live_feed_1mhz = $live_feed" \
+        "held_vin_1mhz = 1" "held_vout_1mhz = 1e-3" "held_vin_10mhz = 1" \
+        "held_vout_10mhz = 1e-2" "held_gate_ratio_10mhz = 0.5" \
+        "held_gate_phase_10mhz = -60" "held_feed_1mhz = $held_feed"] \n]\n
+    return $folder
+}
+
+test psr-ac-figures {live 80 and 34 dB, held 60 and 40 dB} -body {
+    set figures [figures psr_ac [psr_ac_folder plain 1 1e-14]]
+    list [near [dict get $figures psr_live_1mhz_db] 80 1e-6] \
+         [near [dict get $figures psr_live_10mhz_db] 33.979 1e-3] \
+         [near [dict get $figures psr_held_1mhz_db] 60 1e-6] \
+         [near [dict get $figures psr_held_10mhz_db] 40 1e-6] \
+         [near [dict get $figures gate_phase_live_10mhz_deg] -94 1e-9]
+} -result {1 1 1 1 1}
+
+test psr-ac-held-moves {a held input that still moves fails} -body {
+    figures psr_ac [psr_ac_folder held_moves 1 0.5]
+} -returnCodes error -match glob -result {*moves 0.5 of VIN in the held run*}
+
+test psr-ac-live-still {a live input that does not move fails} -body {
+    figures psr_ac [psr_ac_folder live_still 1e-14 1e-14]
+} -returnCodes error -match glob -result {*in the live run*}
+
+test psr-ac-missing {a record without the held run fails} -body {
+    set folder [makeDirectory psr_ac_missing]
+    op_record $folder psr_ac 1.2
+    write [file join $folder psr_ac.rec] "live_vin_1mhz = 1\n"
+    figures psr_ac $folder
+} -returnCodes error -match glob -result {*record holds no*}
+
+# ----------------------------------------------------------------------------
+# Supply rejection against VIN coupling
+# ----------------------------------------------------------------------------
+
+# The .ac ratios fall 10 dB a step, and the transient reads 60 dB.
+proc coupling_folder {name fb_10ff_db} {
+    set folder [makeDirectory coupling_$name]
+    op_record $folder psr_coupling 1.2
+    set lines [list "none_1mhz = 10000"]
+    set db 70
+    foreach net {fb vrefg ve} {
+        foreach size {1 3 10} {
+            set value $db
+            if {$net eq "fb" && $size == 10} {
+                set value $fb_10ff_db
+            }
+            lappend lines "${net}_${size}ff_1mhz = [expr {10 ** ($value / 20.0)}]"
+            set db [expr {$db - 1}]
+        }
+    }
+    lappend lines "tran_t0 = 10e-6"
+    write [file join $folder psr_coupling.rec] [join $lines \n]\n
+    psr_table [file join $folder psr_coupling_tran.dat] 1e6 20e-6 5e-9 4001
+    return $folder
+}
+
+test coupling-figures {each ratio reads as its own figure} -body {
+    set figures [figures psr_coupling [coupling_folder plain 60]]
+    list [near [dict get $figures psr_none_db] 80 1e-6] \
+         [near [dict get $figures psr_fb_1ff_db] 70 1e-6] \
+         [near [dict get $figures psr_vrefg_1ff_db] 67 1e-6] \
+         [near [dict get $figures psr_ve_10ff_db] 62 1e-6] \
+         [near [dict get $figures psr_fb_10ff_tran_db] 60 0.01] \
+         [near [dict get $figures crosscheck_db] 0 0.01]
+} -result {1 1 1 1 1 1}
+
+test coupling-crosscheck-below {.ac 6 dB below the transient counts 6 dB} -body {
+    near [dict get [figures psr_coupling [coupling_folder below 54]] crosscheck_db] 6 0.01
+} -result 1
+
+test coupling-crosscheck-above {.ac 6 dB above the transient also counts 6 dB} -body {
+    near [dict get [figures psr_coupling [coupling_folder above 66]] crosscheck_db] 6 0.01
+} -result 1
+
+test coupling-missing-transient {a missing transient record fails} -body {
+    set folder [coupling_folder no_tran 60]
+    file delete [file join $folder psr_coupling_tran.dat]
+    figures psr_coupling $folder
+} -returnCodes error -match glob -result {*psr_coupling_tran.dat is missing*}
+
+test coupling-garbled {a garbled ratio fails} -body {
+    set folder [coupling_folder garbled 60]
+    write [file join $folder psr_coupling.rec] "none_1mhz = 1e4x\n"
+    figures psr_coupling $folder
+} -returnCodes error -match glob -result {*not 'name = number'*}
+
+# ----------------------------------------------------------------------------
 # Load step: the worst deviation either way
 # ----------------------------------------------------------------------------
 
