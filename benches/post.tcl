@@ -161,8 +161,9 @@ proc post::psr_ac {folder} {
     set record [values [file join $folder psr_ac.rec]]
     foreach feed {live held} {
         lassign [need $record [list ${feed}_vin_1mhz ${feed}_vout_1mhz ${feed}_vin_10mhz \
-            ${feed}_vout_10mhz ${feed}_gate_ratio_10mhz ${feed}_gate_phase_10mhz \
-            ${feed}_feed_1mhz]] vin1 vout1 vin10 vout10 gate_ratio gate_phase feed_size
+            ${feed}_vout_10mhz ${feed}_gate_ratio_1mhz ${feed}_gate_phase_1mhz \
+            ${feed}_gate_ratio_10mhz ${feed}_gate_phase_10mhz ${feed}_feed_1mhz]] \
+            vin1 vout1 vin10 vout10 gate_ratio_1 gate_phase_1 gate_ratio gate_phase feed_size
         if {$feed eq "live" && abs($feed_size - 1.0) > 0.01} {
             error "feed-forward input moves $feed_size of VIN in the live run"
         }
@@ -171,6 +172,8 @@ proc post::psr_ac {folder} {
         }
         measure::figure psr_${feed}_1mhz_db [expr {20.0 * log10($vin1 / $vout1)}]
         measure::figure psr_${feed}_10mhz_db [expr {20.0 * log10($vin10 / $vout10)}]
+        measure::figure gate_ratio_${feed}_1mhz $gate_ratio_1
+        measure::figure gate_phase_${feed}_1mhz_deg $gate_phase_1
         measure::figure gate_ratio_${feed}_10mhz $gate_ratio
         measure::figure gate_phase_${feed}_10mhz_deg $gate_phase
     }

@@ -45,10 +45,13 @@ meas ac live_vin_1mhz         find vin_size   at=1e6
 meas ac live_vout_1mhz        find vout_size  at=1e6
 meas ac live_vin_10mhz        find vin_size   at=10e6
 meas ac live_vout_10mhz       find vout_size  at=10e6
+meas ac live_gate_ratio_1mhz  find gate_size  at=1e6
+meas ac live_gate_phase_1mhz  find gate_phase at=1e6
 meas ac live_gate_ratio_10mhz find gate_size  at=10e6
 meas ac live_gate_phase_10mhz find gate_phase at=10e6
 meas ac live_feed_1mhz        find feed_size  at=1e6
 print live_vin_1mhz live_vout_1mhz live_vin_10mhz live_vout_10mhz > psr_ac.rec
+print live_gate_ratio_1mhz live_gate_phase_1mhz >> psr_ac.rec
 print live_gate_ratio_10mhz live_gate_phase_10mhz live_feed_1mhz >> psr_ac.rec
 
 * feed-forward input held
@@ -65,10 +68,13 @@ meas ac held_vin_1mhz         find vin_size   at=1e6
 meas ac held_vout_1mhz        find vout_size  at=1e6
 meas ac held_vin_10mhz        find vin_size   at=10e6
 meas ac held_vout_10mhz       find vout_size  at=10e6
+meas ac held_gate_ratio_1mhz  find gate_size  at=1e6
+meas ac held_gate_phase_1mhz  find gate_phase at=1e6
 meas ac held_gate_ratio_10mhz find gate_size  at=10e6
 meas ac held_gate_phase_10mhz find gate_phase at=10e6
 meas ac held_feed_1mhz        find feed_size  at=1e6
 print held_vin_1mhz held_vout_1mhz held_vin_10mhz held_vout_10mhz >> psr_ac.rec
+print held_gate_ratio_1mhz held_gate_phase_1mhz >> psr_ac.rec
 print held_gate_ratio_10mhz held_gate_phase_10mhz held_feed_1mhz >> psr_ac.rec
 .endc
 .end

@@ -176,10 +176,12 @@ proc psr_ac_folder {name live_feed held_feed} {
     op_record $folder psr_ac 1.2
     write [file join $folder psr_ac.rec] [join [list \
         "live_vin_1mhz = 1" "live_vout_1mhz = 1e-4" "live_vin_10mhz = 2" \
-        "live_vout_10mhz = 0.04" "live_gate_ratio_10mhz = 2.4" \
+        "live_vout_10mhz = 0.04" "live_gate_ratio_1mhz = 1.01" "live_gate_phase_1mhz = -2" \
+        "live_gate_ratio_10mhz = 2.4" \
         "live_gate_phase_10mhz = -94" "live_feed_1mhz = $live_feed" \
         "held_vin_1mhz = 1" "held_vout_1mhz = 1e-3" "held_vin_10mhz = 1" \
-        "held_vout_10mhz = 1e-2" "held_gate_ratio_10mhz = 0.5" \
+        "held_vout_10mhz = 1e-2" "held_gate_ratio_1mhz = 0.1" "held_gate_phase_1mhz = -40" \
+        "held_gate_ratio_10mhz = 0.5" \
         "held_gate_phase_10mhz = -60" "held_feed_1mhz = $held_feed"] \n]\n
     return $folder
 }
@@ -190,8 +192,10 @@ test psr-ac-figures {live 80 and 34 dB, held 60 and 40 dB} -body {
          [near [dict get $figures psr_live_10mhz_db] 33.979 1e-3] \
          [near [dict get $figures psr_held_1mhz_db] 60 1e-6] \
          [near [dict get $figures psr_held_10mhz_db] 40 1e-6] \
-         [near [dict get $figures gate_phase_live_10mhz_deg] -94 1e-9]
-} -result {1 1 1 1 1}
+         [near [dict get $figures gate_phase_live_10mhz_deg] -94 1e-9] \
+         [near [dict get $figures gate_phase_live_1mhz_deg] -2 1e-9] \
+         [near [dict get $figures gate_ratio_held_1mhz] 0.1 1e-9]
+} -result {1 1 1 1 1 1 1}
 
 test psr-ac-held-moves {a held input that still moves fails} -body {
     figures psr_ac [psr_ac_folder held_moves 1 0.5]

@@ -126,11 +126,11 @@ C {sg13g2_pr/rppd.sym} 1280 200 0 0 {name=RF2b w=1e-6 l=38.5e-6 model=rppd body=
 C {lab_pin.sym} 1280 170 0 0 {name=l84 lab=B1}
 C {lab_pin.sym} 1280 230 0 0 {name=l85 lab=FFB}
 T {10 k units of w 1 um, k = Rff2/Rff1 = 0.4} 1200 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RZ w=1e-6 l=96.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RZ w=1e-6 l=192.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l86 lab=VINFF}
 C {lab_pin.sym} 1200 430 0 0 {name=l87 lab=ZL}
-C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=CFF model=cap_cmim w=19.5e-6 l=19.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=CFF model=cap_cmim w=20.7e-6 l=20.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 0 {name=l88 lab=ZL}
 C {lab_pin.sym} 1300 430 0 0 {name=l89 lab=FN}
-T {Rz = Rff1/2 bounds the high-frequency noise gain at 2.2} 1200 450 0 0 0.2 0.2 {}
-T {0.57 pF, zero 3.7 MHz, pole 11 MHz, centres the 1 MHz phase} 1200 470 0 0 0.2 0.2 {}
+T {Rz = Rff1 bounds the high-frequency noise gain at 1.8 and the boost above 5 MHz at 2} 1200 450 0 0 0.2 0.2 {}
+T {0.64 pF, zero 2.5 MHz, pole 5 MHz, centres the 1 MHz phase within 1 degree} 1200 470 0 0 0.2 0.2 {}
