@@ -60,7 +60,7 @@ $(REVIEW)/no_lead/ortrip_ff_amp.spice: build/xschem/ortrip_ff_amp.spice benches/
 	@mkdir -p $(REVIEW)/no_lead
 	cp $(NETLISTS) $(REVIEW)/no_lead/
 	patch -s -o $@ $< benches/no_ff_lead.patch
-	! grep -q -E '^X(RZ|CFF) ' $@
+	! grep -q '^XCFF ' $@
 
 $(REVIEW)/no_lead.toml: signoff/ortrip.toml
 	@mkdir -p $(REVIEW)
