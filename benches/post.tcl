@@ -179,6 +179,54 @@ proc post::psr {folder} {
     measure::figure ea_input_coupling_db [expr {20.0 * log10($input)}]
 }
 
+# Supply rejection from .ac with the feed-forward input live and held. The
+# held run must show its input still and the live run its input moving.
+proc post::psr_ac {folder} {
+    operating_point $folder psr_ac
+    set record [values [file join $folder psr_ac.rec]]
+    foreach feed {live held} {
+        lassign [need $record [list ${feed}_vin_1mhz ${feed}_vout_1mhz ${feed}_vin_10mhz \
+            ${feed}_vout_10mhz ${feed}_gate_ratio_1mhz ${feed}_gate_phase_1mhz \
+            ${feed}_gate_ratio_10mhz ${feed}_gate_phase_10mhz ${feed}_feed_1mhz]] \
+            vin1 vout1 vin10 vout10 gate_ratio_1 gate_phase_1 gate_ratio gate_phase feed_size
+        if {$feed eq "live" && abs($feed_size - 1.0) > 0.01} {
+            error "feed-forward input moves $feed_size of VIN in the live run"
+        }
+        if {$feed eq "held" && $feed_size > 1e-6} {
+            error "feed-forward input moves $feed_size of VIN in the held run"
+        }
+        measure::figure psr_${feed}_1mhz_db [expr {20.0 * log10($vin1 / $vout1)}]
+        measure::figure psr_${feed}_10mhz_db [expr {20.0 * log10($vin10 / $vout10)}]
+        measure::figure gate_ratio_${feed}_1mhz $gate_ratio_1
+        measure::figure gate_phase_${feed}_1mhz_deg $gate_phase_1
+        measure::figure gate_ratio_${feed}_10mhz $gate_ratio
+        measure::figure gate_phase_${feed}_10mhz_deg $gate_phase
+    }
+}
+
+# Supply rejection at 1 MHz with 1, 3 and 10 fF from VIN onto FB, the
+# reference gate and VE, and one transient against its .ac figure.
+proc post::psr_coupling {folder} {
+    operating_point $folder psr_coupling
+    set record [values [file join $folder psr_coupling.rec]]
+    lassign [need $record {none_1mhz tran_t0}] none t0
+    measure::figure psr_none_db [expr {20.0 * log10($none)}]
+    foreach net {fb vrefg ve} {
+        foreach size {1 3 10} {
+            lassign [need $record [list ${net}_${size}ff_1mhz]] ratio
+            measure::figure psr_${net}_${size}ff_db [expr {20.0 * log10($ratio)}]
+        }
+    }
+
+    lassign [need $record {fb_10ff_1mhz}] ratio
+    set ac [expr {20.0 * log10($ratio)}]
+    set table [measure::read_table [file join $folder psr_coupling_tran.dat] {time v(vin) v(vout)}]
+    set tran [measure::psr_db [dict get $table time] [dict get $table v(vin)] \
+        [dict get $table v(vout)] 1e6 $t0 10]
+    measure::figure psr_fb_10ff_tran_db $tran
+    measure::figure crosscheck_db [measure::distance $tran $ac]
+}
+
 # Load as the decks spell it, and as a figure name spells it
 proc post::load_name {load} {
     return [string map {. p} $load]a
