@@ -8,11 +8,15 @@
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip
 
-.param load = 0.1m
+.param load = 0.1m step = 24.9m
 
 vsupply supply 0 {vdd}
 vref    refsrc 0 0.6
-iload   vout 0 pwl(0 0.1m 5u 0.1m 5.01u 25m 55u 25m 55.01u 0.1m 105u 0.1m)
+iload   vout 0 {load}
+
+* The settling run that finds the operating point sets step to 0, since
+* its pseudo-transient runs through the same time axis.
+istep   vout 0 pwl(0 0 5u 0 5.01u {step} 55u {step} 55.01u 0)
 
 .control
 op
