@@ -23,14 +23,15 @@ print v(vout) v(xdut.xopen.ramp) > psr.op
 
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(vref) v(xdut.g) v(xdut.xopen.fb)
+save v(vin) v(vout) v(xdut.g) v(xdut.xopen.fb) v(xdut.xopen.xerror.vrefg)
 
 * .ac on the same operating point
 ac dec 50 100k 20meg
 let gate_ratio = v(xdut.g) / v(vin)
 let gate_size  = mag(gate_ratio)
 let gate_phase = 180 / pi * ph(gate_ratio)
-let input      = mag(v(xdut.xopen.fb) - v(vref)) / mag(v(vin))
+* at the input gates: the pin VREF sits outside the 20 kOhm gate resistor
+let input      = mag(v(xdut.xopen.fb) - v(xdut.xopen.xerror.vrefg)) / mag(v(vin))
 let vin_size   = mag(v(vin))
 let vout_size  = mag(v(vout))
 meas ac ac_vin_1mhz     find vin_size   at=1e6
