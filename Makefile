@@ -86,27 +86,31 @@ $(REVIEW)/no_lead/ortrip_ff_amp.spice: build/xschem/ortrip_ff_amp.spice benches/
 	patch -s -o $@ $< benches/no_ff_lead.patch
 	! grep -q '^XCFF ' $@
 
+$(REVIEW)/no_lead/ortrip_core.spice: spice/ortrip_core.spice $(REVIEW)/no_lead/ortrip_ff_amp.spice
+	cat spice/ortrip_core.spice $(REVIEW)/no_lead/ortrip_sum_amp.spice $(REVIEW)/no_lead/ortrip_ff_amp.spice > $@
+
 $(REVIEW)/no_lead.toml: signoff/ortrip.toml
 	@mkdir -p $(REVIEW)
-	sed 's#build/xschem/{cell}#$(REVIEW)/no_lead/{cell}#' $< > $@
+	sed 's#build/xschem/{cell}#$(REVIEW)/no_lead/{cell}#; s#build/ortrip_core.spice#$(REVIEW)/no_lead/ortrip_core.spice#' $< > $@
 	grep -q '$(REVIEW)/no_lead/{cell}' $@
+	grep -q '$(REVIEW)/no_lead/ortrip_core.spice' $@
 
 $(REVIEW)/review.toml: signoff/ortrip.toml
 	@mkdir -p $(REVIEW)
 	{ cat $<; printf '\n[[bench]]\nname = "psr_coupling"\ncommand = "tclsh benches/run.tcl psr_coupling 25m"\ncell = ["ortrip_bias", "ortrip_error_amp", "ortrip_core", "ortrip_pass"]\n'; } > $@
 
 .PHONY: review-ff-lead review-coupling
-review-ff-lead: $(NETLISTS) $(REVIEW)/no_lead/ortrip_ff_amp.spice $(REVIEW)/no_lead.toml
+review-ff-lead: netlist $(REVIEW)/no_lead/ortrip_core.spice $(REVIEW)/no_lead.toml
 	@for corner in $(REVIEWS); do \
-	    signoff sim signoff/ortrip.toml stb_amps --corner $$corner --samples 0 -j 2 \
+	    signoff sim signoff/ortrip.toml stb_amps --corner $$corner --samples 0 -j 2 --schematic \
 	        --out $(REVIEW)/lead_$$corner > $(REVIEW)/lead_$$corner.log || exit 1; \
-	    signoff sim $(REVIEW)/no_lead.toml stb_amps --corner $$corner --samples 0 -j 2 \
+	    signoff sim $(REVIEW)/no_lead.toml stb_amps --corner $$corner --samples 0 -j 2 --schematic \
 	        --out $(REVIEW)/no_lead_$$corner > $(REVIEW)/no_lead_$$corner.log || exit 1; \
 	done
 	tclsh benches/review.tcl stb_amps $(REVIEW) \
 	    "pm_sum_deg pm_ff_deg crossing_sum_25ma_mhz crossing_ff_25ma_mhz" "lead no_lead" "$(REVIEWS)"
 
-review-coupling: $(NETLISTS) $(REVIEW)/review.toml
+review-coupling: netlist $(REVIEW)/review.toml
 	signoff sim $(REVIEW)/review.toml psr_coupling --corner typical --samples 0 -j 2 \
 	    --out $(REVIEW)/coupling
 
