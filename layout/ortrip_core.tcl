@@ -49,10 +49,11 @@ set fa_cff_side 19.5
 # ----------------------------------------------------------------------------
 # Routing grid
 # ----------------------------------------------------------------------------
-set pitch      0.8
-set wire       0.4
-set cut        0.3
-set track_base 0.8
+set wire        0.4
+set cut         0.3
+set track_pitch 1.0
+set trunk_pitch 1.0
+set track_base  0.8
 
 # Nets kept between VSS shields, because VIN coupling onto them costs
 # supply rejection
@@ -314,19 +315,23 @@ proc mim {x0 y0 side top bottom} {
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
+# The summing amplifier takes the left column and the feed-forward amplifier
+# the right one from column_x on, each with its own trunks, so the tracks of
+# an amplifier stay over its own devices.
 load ortrip_core -silent
 box values 0 0 0 0
 set gap 1.0
+set column_x 112.0
 
 # channel heights in tracks, one channel above each row
-set channel_tracks {18 44 24}
+set channel_tracks {24 44 28}
 set channel_y {}
 
 proc next_row {top} {
-    global row channel_tracks channel_y pitch track_base
+    global row channel_tracks channel_y track_pitch track_base
     set y0 [expr {$top + 0.5}]
     lappend channel_y $y0
-    set height [expr {2 * $track_base + $pitch * ([lindex $channel_tracks $row] - 1)}]
+    set height [expr {2 * $track_base + $track_pitch * ([lindex $channel_tracks $row] - 1)}]
     incr row
     return [expr {$y0 + $height + 0.5}]
 }
@@ -338,6 +343,12 @@ proc advance {result} {
     if {$upper > $top} {set top $upper}
 }
 
+proc right_column {} {
+    global cursor column_x
+    if {$cursor > $column_x} {error "left column ends at $cursor, past $column_x"}
+    set cursor $column_x
+}
+
 # NMOS row
 set base 0.0
 set cursor 0.0
@@ -346,32 +357,33 @@ advance [mos sa_M3   $cursor $base {D sa_y  S VSS G sa_xd B VSS}]
 advance [mos sa_M4   $cursor $base {D sa_xd S VSS G sa_xd B VSS}]
 advance [mos sa_MLIM $cursor $base {D sa_y  S VSS G LIM   B VSS}]
 advance [mos sa_M5   $cursor $base {D G     S VSS G sa_y  B VSS}]
-advance [mos fa_M9   $cursor $base {D F     S VSS G fa_y  B VSS}]
-advance [mos fa_M7   $cursor $base {D fa_nm S VSS G fa_nm B VSS}]
-advance [mos fa_M8   $cursor $base {D fa_y  S VSS G fa_nm B VSS}]
+right_column
 advance [mos fa_M1   $cursor $base {DA fa_p1 DB fa_p2 S fa_tail GA VSNS GB fa_fn B VSS}]
 advance [mos fa_MT   $cursor $base {D fa_tail S VSS G fa_nb B VSS}]
 advance [mos fa_MB3  $cursor $base {D fa_nb S VSS G fa_nb B VSS}]
+advance [mos fa_M7   $cursor $base {D fa_nm S VSS G fa_nm B VSS}]
+advance [mos fa_M8   $cursor $base {D fa_y  S VSS G fa_nm B VSS}]
+advance [mos fa_M9   $cursor $base {D F     S VSS G fa_y  B VSS}]
 set row_right $cursor
 set base [next_row $top]
 
-# PMOS row
+# PMOS row. Each input pair leads its column, so the VIN track starts to its
+# right and none of the pair's drops crosses it.
 set cursor 0.0
 set top $base
-# The summing pair comes first, so the VIN track starts to its right and
-# none of the pair's drops crosses it.
 advance [mos sa_M1   $cursor $base {DA sa_y DB sa_xd S sa_tail GA VE GB sa_sn B sa_tail}]
 advance [mos sa_MT   $cursor $base {D sa_tail S VIN G IB_SA B VIN}]
 advance [mos sa_MB   $cursor $base {D IB_SA S VIN G IB_SA B VIN}]
 advance [mos sa_M6   $cursor $base {D G S VIN G IB_SA B VIN}]
-advance [mos fa_M10  $cursor $base {D F S VIN G IB_FA B VIN}]
-advance [mos fa_MS   $cursor $base {D fa_y S VIN G IB_FA B VIN}]
-advance [mos fa_M5   $cursor $base {D fa_nm S VIN G fa_p1 B VIN}]
+right_column
 advance [mos fa_M3   $cursor $base {D fa_p1 S VIN G fa_p1 B VIN}]
 advance [mos fa_M4   $cursor $base {D fa_p2 S VIN G fa_p2 B VIN}]
-advance [mos fa_M6   $cursor $base {D fa_y S VIN G fa_p2 B VIN}]
-advance [mos fa_MB   $cursor $base {D IB_FA S VIN G IB_FA B VIN}]
 advance [mos fa_MB2  $cursor $base {D fa_nb S VIN G IB_FA B VIN}]
+advance [mos fa_MB   $cursor $base {D IB_FA S VIN G IB_FA B VIN}]
+advance [mos fa_M5   $cursor $base {D fa_nm S VIN G fa_p1 B VIN}]
+advance [mos fa_M6   $cursor $base {D fa_y S VIN G fa_p2 B VIN}]
+advance [mos fa_MS   $cursor $base {D fa_y S VIN G IB_FA B VIN}]
+advance [mos fa_M10  $cursor $base {D F S VIN G IB_FA B VIN}]
 if {$cursor > $row_right} {set row_right $cursor}
 set base [next_row $top]
 
@@ -385,61 +397,70 @@ advance [resistors $cursor $base $res_unit [list $dummy \
     {sa_a3 sa_a4} {sa_c1 sa_c2} {sa_a5 sa_a4} {sa_b1 VSS} {sa_a5 sa_sn} $dummy]]
 advance [resistors $cursor $base $res_trim {{sa_sn sa_c2}}]
 advance [resistors $cursor $base $sa_rc_len {{sa_cz sa_y}}]
+advance [mim $cursor $base $sa_cc_side sa_cz G]
+set lead_x $cursor
+right_column
 advance [resistors $cursor $base $res_unit [list $dummy \
     {fa_a1 VINFF} {fa_b1 fa_fn} {fa_a1 fa_a2} {fa_a3 fa_a2} {fa_a3 fa_a4} \
     {fa_b1 FFB} {fa_fn fa_a4} $dummy]]
 advance [resistors $cursor $base $fa_rc_len {{fa_cz fa_y}}]
-set networks_right $cursor
-advance [mim $cursor $base $sa_cc_side  sa_cz G]
 advance [mim $cursor $base $fa_cc_side  fa_cz F]
 advance [mim $cursor $base $fa_cff_side fa_zl fa_fn]
 if {$cursor > $row_right} {set row_right $cursor}
 set base [next_row $top]
 
-# Lead resistor, on its side above the capacitors, where its ends clear the
-# stubs of the networks below
-set cursor $networks_right
+# Lead resistor, on its side above the networks, with its ends clear of
+# their stubs
+set cursor $lead_x
 set top $base
-advance [long_resistor $cursor $base $fa_rz_len {VINFF fa_zl}]
+advance [long_resistor $cursor $base $fa_rz_len {fa_zl VINFF}]
 if {$cursor > $row_right} {set row_right $cursor}
 
 # ----------------------------------------------------------------------------
 # Channels and trunks
 # ----------------------------------------------------------------------------
-# A net found in more than one channel, or a port, gets a Metal4 trunk on
-# the left edge. Each shielded net runs between VSS tracks and VSS trunks.
+# A net found in more than one channel gets a Metal4 trunk, on the left edge
+# for the summing amplifier and on the right edge for the feed-forward one.
+# Each shielded net runs between VSS tracks and VSS trunks, one empty slot
+# away from them to keep its own capacitance down.
+set right_nets {VINFF VSNS FFB IB_FA F fa_fn fa_nb fa_tail fa_p1 fa_p2 fa_nm fa_y fa_cz fa_zl}
+
 set channels [lsort -integer -unique [lmap item $links {lindex $item 0}]]
-set global_nets $ports
+set global_nets {}
 foreach net [lsort -unique [lmap item $links {lindex $item 1}]] {
     set seen [lsort -unique [lmap item $links {
         if {[lindex $item 1] ne $net} continue
         lindex $item 0
     }]]
-    if {[llength $seen] > 1 && $net ni $global_nets} {lappend global_nets $net}
+    if {[llength $seen] > 1} {lappend global_nets $net}
 }
 
-# VIN and VINFF, which the regulator joins, have their trunks on the right
-# edge, so their tracks cross no shielded trunk
-set supplies {VIN VINFF}
-set trunk_order {}
-foreach net $global_nets {
-    if {$net ni $shielded && $net ni $supplies && $net ne "VSS"} {lappend trunk_order $net}
+proc side_of {net} {
+    global right_nets
+    expr {$net in $right_nets ? "right" : "left"}
 }
-lappend trunk_order VSS
-foreach net $shielded {
-    if {$net in $global_nets} {lappend trunk_order $net VSS}
-}
+
+# trunk slots, innermost first
 set trunk_x {}
-set x_edge -2.0
-set k 0
-foreach net $trunk_order {
-    lappend trunk_x [list $net [expr {$x_edge - $pitch * $k}]]
-    incr k
-}
-set k 0
-foreach net $supplies {
-    lappend trunk_x [list $net [expr {$row_right + 1.0 + $pitch * $k}]]
-    incr k
+foreach side {left right} {
+    set slots {}
+    foreach net $global_nets {
+        if {[side_of $net] eq $side && $net ni $shielded && $net ne "VSS"} {lappend slots $net}
+    }
+    lappend slots VSS
+    foreach net $shielded {
+        if {$net in $global_nets && [side_of $net] eq $side} {lappend slots - $net - VSS}
+    }
+    set k 0
+    foreach net $slots {
+        if {$side eq "left"} {
+            set xt [expr {-2.0 - $trunk_pitch * $k}]
+        } else {
+            set xt [expr {$row_right + 1.0 + $trunk_pitch * $k}]
+        }
+        if {$net ne "-"} {lappend trunk_x [list $net $xt]}
+        incr k
+    }
 }
 
 proc trunks_of {net} {
@@ -450,42 +471,40 @@ proc trunks_of {net} {
     }
     return $xs
 }
-set vss_outer [tcl::mathfunc::min {*}[trunks_of VSS]]
+set vss_span [list [tcl::mathfunc::min {*}[trunks_of VSS]] [tcl::mathfunc::max {*}[trunks_of VSS]]]
 
 set track_y {}
+set port_spot {}
 foreach channel $channels {
     set here [lsearch -all -inline -index 0 $links $channel]
     set nets [lsort -unique [lmap item $here {lindex $item 1}]]
-    set order [lmap net [concat $supplies VSS] {
+    set order [lmap net {VIN VINFF VSS} {
         if {$net ni $nets} continue
         set net
     }]
     foreach net $nets {
         if {$net ni $shielded && $net ni $order} {lappend order $net}
     }
+    set first 1
     foreach net $nets {
-        if {$net in $shielded} {lappend order shield $net}
+        if {$net in $shielded} {
+            if {$first} {lappend order shield}
+            lappend order - $net - shield
+            set first 0
+        }
     }
-    if {[lsearch $order shield] >= 0} {lappend order shield}
     if {[llength $order] > [lindex $channel_tracks $channel]} {
         error "channel $channel needs [llength $order] tracks"
     }
 
     set y0 [expr {[lindex $channel_y $channel] + $track_base}]
-    set index 0
+    set index -1
     foreach net $order {
-        set yt [expr {$y0 + $pitch * $index}]
         incr index
+        set yt [expr {$y0 + $track_pitch * $index}]
+        if {$net eq "-"} continue
         if {$net eq "shield"} {
-            # spans its neighbours
-            set xs {}
-            foreach neighbour [list [lindex $order $index] [lindex $order [expr {$index - 2}]]] {
-                foreach item [lsearch -all -inline -index 1 $here $neighbour] {
-                    lappend xs [lindex $item 2]
-                }
-            }
-            set right [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
-            hwire metal3 $yt $vss_outer $right
+            hwire metal3 $yt {*}$vss_span
             foreach xt [trunks_of VSS] {via 3 $xt $yt}
             lappend track_y [list VSS $yt]
             continue
@@ -508,16 +527,19 @@ foreach channel $channels {
                 via 2 $x $yt
             }
         }
-        if {$net in $global_nets} {
-            if {$net eq "VSS"} {
-                lappend xs $vss_outer
-            } else {
-                lappend xs {*}[trunks_of $net]
-            }
-            foreach xt [trunks_of $net] {via 3 $xt $yt}
+        if {$net eq "VSS"} {
+            lappend xs {*}$vss_span
+        } else {
+            lappend xs {*}[trunks_of $net]
         }
-        hwire metal3 $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        foreach xt [trunks_of $net] {via 3 $xt $yt}
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        hwire metal3 $yt $x1 $x2
         lappend track_y [list $net $yt]
+        if {$net in $ports && $net ni $global_nets} {
+            dict set port_spot $net [list [expr {[side_of $net] eq "left" ? $x1 : $x2}] $yt metal3]
+        }
     }
 }
 
@@ -534,16 +556,18 @@ foreach item $trunk_x {
     } else {
         set ys [lmap t $track_y {if {[lindex $t 0] ne $net} continue; lindex $t 1}]
     }
-    vwire metal4 $xt [tcl::mathfunc::min {*}$ys] [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+    set top_y [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+    vwire metal4 $xt [tcl::mathfunc::min {*}$ys] $top_y
+    if {$net in $ports && ![dict exists $port_spot $net]} {
+        dict set port_spot $net [list $xt $top_y metal4]
+    }
 }
 
 set index 1
 foreach net $ports {
-    set xt [lindex [trunks_of $net] 0]
-    set ys [lmap t $track_y {if {[lindex $t 0] ne $net} continue; lindex $t 1}]
-    set yt [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
-    box values [expr {$xt - 0.2}]um [expr {$yt - 0.2}]um [expr {$xt + 0.2}]um [expr {$yt + 0.2}]um
-    label $net c metal4
+    lassign [dict get $port_spot $net] xp yp layer
+    box values [expr {$xp - 0.2}]um [expr {$yp - 0.2}]um [expr {$xp + 0.2}]um [expr {$yp + 0.2}]um
+    label $net c $layer
     port make $index
     incr index
 }
