@@ -1,11 +1,13 @@
 # ============================================================================
 # ortrip_core.tcl  Magic layout of the summing and feed-forward amplifiers
 # ============================================================================
+
 # ----------------------------------------------------------------------------
 # Device sizes, named as in the schematics (um)
 # ----------------------------------------------------------------------------
 # Widths are totals. Each input pair is one row of fingers, AABBBBAA between
 # two dummies, so the feed-forward pair is drawn in four fingers a side.
+#            kind  width  length  fingers
 set size {
     sa_MB    {p  40    1.0  4}
     sa_MT    {p  80    1.0  8}
@@ -33,7 +35,7 @@ set size {
     fa_M9    {n  10    1.0  1}
 }
 
-# rppd w 1 um; unit, trim and compensation lengths
+# rppd width, then unit, trim and compensation lengths
 set res_width   1.0
 set res_unit    38.5
 set res_trim    13.4
@@ -98,7 +100,7 @@ proc vwire {layer x y1 y2} {
 # Connections into the channels
 # ----------------------------------------------------------------------------
 # A row reaches the channel above it with Metal4 drops and the channel below
-# it with Metal2 stubs; each channel turns them into Metal3 tracks.
+# it with Metal2 stubs. Each channel turns them into Metal3 tracks.
 set links {}
 set row 0
 
@@ -253,8 +255,8 @@ proc mos {name x0 y0 pins} {
                  [expr {$y + $by2 + 1.0}]]
 }
 
-# rppd units side by side, pitch 1.48 um. Each unit is {top bottom}; a
-# dummy has both ends on VSS, so LVS drops it.
+# rppd units side by side at the generator's pitch of 1.48 um, each given as
+# {top bottom}. A dummy has both ends on VSS, so LVS drops it.
 proc resistors {x0 y0 length units} {
     global res_width
     set count [llength $units]
