@@ -326,7 +326,7 @@ set gap 1.0
 set column_x 112.0
 
 # channel heights in tracks, one channel above each row
-set channel_tracks {24 44 28}
+set channel_tracks {21 38 27}
 set channel_y {}
 
 proc next_row {top} {
