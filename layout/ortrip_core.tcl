@@ -325,8 +325,8 @@ box values 0 0 0 0
 set gap 1.0
 set column_x 112.0
 
-# channel heights in tracks, one channel above each row
-set channel_tracks {21 38 27}
+# channel heights in tracks, one channel above each row, with a spare or two
+set channel_tracks {22 40 28}
 set channel_y {}
 
 proc next_row {top} {
