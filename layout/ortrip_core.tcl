@@ -17,7 +17,7 @@ set size {
     sa_M3    {n  4     0.6  1}
     sa_M4    {n  4     0.6  1}
     sa_M5    {n  40    0.6  4}
-    sa_MLIM  {n  2     0.6  1}
+    sa_MLIM  {n  2     2.0  1}
     fa_MB    {p  20    1.0  2}
     fa_MB2   {p  10    1.0  1}
     fa_MB3   {n  2     1.0  1}
@@ -32,7 +32,7 @@ set size {
     fa_M8    {n  2     1.0  1}
     fa_MS    {p  1     1.0  1}
     fa_M10   {p  50    1.0  5}
-    fa_M9    {n  10    1.0  1}
+    fa_M9    {n  50    1.0  5}
 }
 
 # rppd width, then unit, trim and compensation lengths
@@ -41,12 +41,12 @@ set res_unit    38.5
 set res_trim    13.4
 set sa_rc_len   16.0
 set fa_rc_len   23.0
-set fa_rz_len   96.6
+set fa_rz_len   192.3
 
 # cap_cmim sides
 set sa_cc_side  15.5
 set fa_cc_side  16.0
-set fa_cff_side 19.5
+set fa_cff_side 20.7
 
 # ----------------------------------------------------------------------------
 # Routing grid
