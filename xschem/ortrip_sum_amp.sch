@@ -59,12 +59,12 @@ C {lab_pin.sym} 230 250 0 0 {name=l37 lab=Y}
 C {lab_pin.sym} 270 280 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 270 250 0 1 {name=l39 lab=VSS}
 T {100 uA at low density, G reaches VIN - 0.1 V} 310 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MLIM l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MLIM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l70 lab=Y}
 C {lab_pin.sym} 380 250 0 0 {name=l71 lab=LIM}
 C {lab_pin.sym} 420 280 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l73 lab=VSS}
-T {current limit lets the sink go, off at LIM = 0} 450 300 0 0 0.2 0.2 {}
+T {current limit lets the sink go, off at LIM = 0, 2/2 for a low limit loop gain} 450 300 0 0 0.2 0.2 {}
 T {0.6 um keeps Y light, second pole past 2 fc at 7 pF} 310 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 450 100 0 0 {name=RC w=1e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 70 0 0 {name=l40 lab=Y}
