@@ -69,12 +69,12 @@ C {lab_pin.sym} 320 470 0 1 {name=p125 lab=LIM}
 C {lab_pin.sym} 280 500 0 0 {name=p126 lab=ILIM}
 C {lab_pin.sym} 320 530 0 1 {name=p127 lab=VSS}
 C {lab_pin.sym} 320 500 0 1 {name=p128 lab=VSS}
-T {100 kOhm, zero of the limit loop near 1.6 MHz} 660 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=RZ w=1e-6 l=385e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {50 kOhm, zero of the limit loop near 0.8 MHz} 660 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=RZ w=1e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 470 0 0 {name=p129 lab=LIM}
 C {lab_pin.sym} 600 530 0 0 {name=p130 lab=LZ}
-T {1 pF, integrates the excess sense current} 960 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CS model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {4 pF, integrates the excess sense current, slow enough that the released limit leads the SA} 960 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CS model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 470 0 0 {name=p131 lab=LZ}
 C {lab_pin.sym} 900 530 0 0 {name=p132 lab=VSS}
 T {copy of MPS} 60 670 0 0 0.2 0.2 {}
