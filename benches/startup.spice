@@ -37,6 +37,11 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) v(xdut.g) i(vsupply)
 
+* 1 TOhm from every node to ground gives the held ramp and the hold logic a
+* DC path. Without it the slow_cold start at VIN 1.8 V stalls on a timestep
+* too small where the gate crosses the 0.3 V floor comparator.
+option rshunt=1e12
+
 * 10 us ramps at both ends of VIN, 0.1 mA
 alterparam vhigh = 1.8
 reset
@@ -60,7 +65,7 @@ destroy all
 alterparam vhigh = 3.3
 alterparam rise = 1u
 reset
-tran 50n 120u
+tran 50n 200u
 let input_ma = -1e3 * i(vsupply)
 let vsg = v(vin) - v(xdut.g)
 let vsd = v(vin) - v(vout)
