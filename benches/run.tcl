@@ -17,7 +17,7 @@ set root [file dirname $here]
 source [file join $here post.tcl]
 
 namespace eval run {
-    variable settle_time 600u
+    variable settle_time 400u
     variable ramp_time   10u
     variable light_load  0.1m
     variable hold_time   200u
@@ -254,7 +254,7 @@ proc run::bench {bench loads overrides} {
         append settle "isettle vout 0 pwl($wave)\n"
     }
     append settle ".control\nalterparam load = $light_load\nreset\n"
-    append settle "optran 0 0 0 1u $settle_time $ramp_time\n"
+    append settle "optran 0 0 0 200n $settle_time $ramp_time\n"
     if {[llength $steps] == 0} {
         append settle "op\nwrnodev settle.ic\n"
     } else {

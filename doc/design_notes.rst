@@ -146,7 +146,7 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    -40 C) the first hint set missed, and the failed attempt's error lines
    voided stb_amps and stb_loop although the circuit regulated. The hints are
    gone. benches/run.tcl settles each deck's own circuit by a 600 us
-   pseudo-transient at 0.1 mA (1 us steps, the supplies ramped over 10 us), steps an
+   pseudo-transient at 0.1 mA (400 us in steps of at most 200 ns, the supplies ramped over 10 us), steps an
    extra sink at VOUT up to each heavier load in a transient with 200 us
    holds, and writes every node voltage it reaches as a .nodeset of the deck,
    picked by the parameter load. Newton then converges on its first attempt,
