@@ -380,18 +380,18 @@ C {lab_pin.sym} 320 2720 0 1 {name=p1109 lab=UB}
 C {lab_pin.sym} 280 2750 0 0 {name=p1110 lab=UV}
 C {lab_pin.sym} 320 2780 0 1 {name=p1111 lab=VSS}
 C {lab_pin.sym} 320 2750 0 1 {name=p1112 lab=VSS}
-T {0.5 uA comparator, UT above VREF keeps MU1 off and the tail still} 660 2670 0 0 0.2 0.2 {}
+T {0.5 uA comparator, UT above VREF keeps MU1 off; minimum pair, since its tail rides on VIN and its gate capacitance reaches VREF} 660 2670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2750 0 0 {name=MUT l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2780 0 1 {name=p1113 lab=UTAIL}
 C {lab_pin.sym} 580 2750 0 0 {name=p1114 lab=VGP}
 C {lab_pin.sym} 620 2720 0 1 {name=p1115 lab=VIN}
 C {lab_pin.sym} 620 2750 0 1 {name=p1116 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2750 0 0 {name=MU1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2750 0 0 {name=MU1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2780 0 1 {name=p1117 lab=UD}
 C {lab_pin.sym} 880 2750 0 0 {name=p1118 lab=UT}
 C {lab_pin.sym} 920 2720 0 1 {name=p1119 lab=UTAIL}
 C {lab_pin.sym} 920 2750 0 1 {name=p1120 lab=UTAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2750 0 0 {name=MU2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2750 0 0 {name=MU2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2780 0 1 {name=p1121 lab=UO}
 C {lab_pin.sym} 1180 2750 0 0 {name=p1122 lab=VREF}
 C {lab_pin.sym} 1220 2720 0 1 {name=p1123 lab=UTAIL}
