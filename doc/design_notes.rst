@@ -156,3 +156,122 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    a capacitor's inner plate) are left free, since holding them made the
    matrix singular. At typical the scheme gave the same margins as the hints
    to the last digit (stb_amps, 61.14 and 68.36 degrees).
+
+4.7 Supply rejection lost to the VIN monitor
+   With the current limit and its VIN monitor in the bias, PSR at 1 MHz fell
+   from 84 to 63 dB at typical, with the gate ripple 1.10 times VIN at -9.3
+   degrees. Feeding the monitor's comparator from a separate ideal 0.6 V
+   source brought back 86 dB, so the path ran through its pair: the tail
+   rides on VIN while the decided comparator leaves its VREF device in
+   triode, and that device's channel capacitance carries the ripple onto
+   VREF behind its 10 kOhm source, where the loop doubles it. A 500 kOhm and
+   5.6 pF filter on the comparator's reference gave 73.7 dB, and the pair at
+   minimum size (0.3/0.5 in place of 1/4) gave 75.4 dB, with or without the
+   filter. The minimum pair is kept; the comparator only tells a collapsed
+   supply. Design-time runs of the psr deck at typical, no mismatch, with
+   the extracted core.
+
+5 Error amplifier headroom
+--------------------------
+
+5.1 Folded branch starved at slow_cold
+   The folded branch's top sources carried 1.7 uA at slow_cold, and the
+   pair's cascodes, the tail, the top sources and the bias sinks kept only
+   26 to 53 mV of saturation margin. The mirror unit is 20/2 now, the folded
+   branch carries three units (5.2 uA at slow_cold, 11.4 uA at fast_hot),
+   and the cascodes and the NMOS mirror were resized. Margins (VDS - VDSAT,
+   25 mA, design-time operating points) are given below.
+
+   ==================  ===============  ===============
+   Device              slow_cold (V)    fast_hot (V)
+   ==================  ===============  ===============
+   MT tail             0.053 to 0.138   0.127 to 0.281
+   MT2 tail cascode    0.123 to 0.118   1.61 to 1.60
+   M4, M5 fold sinks   0.044 to 0.077   0.089 to 0.137
+   M6 mirror cascode   0.503 to 0.454   0.158 to 0.075
+   M7 output cascode   0.195 to 0.212   0.026 to 0.056
+   M8, M9 top sources  0.045 to 0.139   0.106 to 0.282
+   ==================  ===============  ===============
+
+   The NMOS stack misses the 100 mV aim by 22 to 44 mV. At fast_hot VE sits
+   at 0.50 V, set by the summing amplifier, and the weak-inversion VDSAT of
+   about 0.14 V a device at 125 C leaves M5 and M7 about 0.51 V for two
+   margins of 100 mV each. The fold-node bias rises by 1.71 times from
+   slow_cold to fast_hot, and neither a triode, an rppd nor a length-offset
+   level shift tracked better. The miss stands in signoff/pending.
+
+5.2 Offset and ripple at VE traded against the mirror
+   The regulation spread (16 samples, typical) rose from 0.207 to 0.256 %
+   sigma, an error amplifier offset of about 3.9 mV 3 sigma inferred from
+   it. An NMOS mirror of 200/2 cut the spread to 0.239 % but let VIN ripple
+   through its pole to VE and cost 9 dB of PSR at 1 MHz, so 160/1.6 was
+   kept.
+
+5.3 Feed-forward output sink in triode at fast_hot
+   M9 (10/1) was in triode at fast_hot and VIN 3.3 V (VDS 0.353 V against
+   VDSAT 0.407 V). At 50/1 it keeps 0.118 V of margin at 0.1 and 25 mA.
+
+6 Above the board resonance
+---------------------------
+
+6.1 Three attempts at 40 dB at 10 MHz
+   The cancellation over-injects above the board resonance. Each attempt
+   below gives PSR at 1 and 10 MHz in dB from the psr_ac bench on the
+   schematic, no mismatch, at typical, slow_cold, slow_hot and fast_hot.
+
+   ====================================  ===========  ===========  ===========  ===========
+   Variant                               typical      slow_cold    slow_hot     fast_hot
+   ====================================  ===========  ===========  ===========  ===========
+   first cut                             77.3 / 32.1  73.3 / 32.3  74.4 / 35.0  76.6 / 32.5
+   A1: Rz = Rff1, Cff1 0.64 pF (kept)    87.0 / 35.2  86.6 / 34.8  80.8 / 37.9  81.1 / 36.3
+   A2: A1 and summing Cc 0.27 pF         78.5 / 34.2  83.4 / 33.6  75.1 / 36.9  77.3 / 35.6
+   A3: Rz = Rff1/2, 1.0 pF, 1.35 pF      74.7 / 35.5  69.0 / 35.4  73.8 / 38.4  81.4 / 36.0
+   feed-forward input held still (A1)    49.9 / 41.7  49.0 / 40.1  50.1 / 43.0  50.9 / 42.9
+   ====================================  ===========  ===========  ===========  ===========
+
+   A1 halves the lead's high-frequency boost (3 to 2), which recentres the
+   1 MHz phase and lowers the 10 MHz gate ripple. A faster summing
+   amplifier (A2) made the 10 MHz gate ripple larger without aligning it,
+   and rolling off the feed-forward amplifier (A3) turned it into
+   anti-phase. With the input held still slow_cold reaches only 40.1 dB,
+   and the working path adds to that only where its 10 MHz ripple leads
+   VIN, while both amplifiers lag 85 to 140 degrees there. That would take
+   a summing amplifier of about 30 MHz closed-loop bandwidth into the 12 pF
+   gate, several mA against the 500 uA quiescent limit. The stretch row
+   stays missed and printed.
+
+7 Drawn core
+------------
+
+7.1 Gate contacts too close to the guard ring
+   The kit's generator with a top gate contact only put the ring within the
+   pSD rules of the hv gates. Every device has gate contacts top and bottom.
+
+7.2 Metal2 minimum area on bare gate pads
+   Unused gate pads fell under M2.d. Every pad is extended.
+
+7.3 No resistors seen by LVS
+   Magic's GDS carries no EXTBlock. layout/extblock.py adds it over each
+   resistor body and its contact heads, grown by 0.18 um.
+
+7.4 Metal spacing in the feed-forward pair
+   Three straps did not fit on its 2.5 um fingers. They are restacked in the
+   upper part of the fingers. While that layout was broken, the LVS
+   extraction ran for over 10 minutes before it was stopped.
+
+7.5 VSS shorted to VINFF
+   An Rz stub landed on a dummy stub in the same channel. Rz was moved, and
+   the script now stops on any such collision.
+
+7.6 Feed-forward margin 42.8 degrees after extraction
+   The first floorplan carried 1248 fF of wiring, dense tracks, shields at
+   minimum spacing and every run out to trunks on the left edge, and the
+   feed-forward amplifier's margin fell to 42.8 degrees at typical (stb_amps
+   on the extracted core). Each amplifier now has its own column and
+   trunks, a 1 um pitch and shields one slot away: 915 fF and 55.2 degrees
+   with the first-cut sizes, and 57.4 degrees with the present ones.
+   Capacitance from VIN onto VE, SN and FN is 0.002, 0.157 and 0.011 fF.
+
+7.7 VE picked up 0.26 fF from VIN
+   The VE connection crossed the VIN track. The summing pair goes first in
+   the PMOS row now, and the coupling is 0.002 fF.
