@@ -187,7 +187,7 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    ==================  ===============  ===============
    MT tail             0.053 to 0.138   0.127 to 0.281
    MT2 tail cascode    0.123 to 0.118   1.61 to 1.60
-   M4, M5 fold sinks   0.044 to 0.077   0.089 to 0.137
+   M4, M5 fold sinks   0.039 to 0.075   0.086 to 0.136
    M6 mirror cascode   0.503 to 0.454   0.158 to 0.075
    M7 output cascode   0.195 to 0.212   0.026 to 0.056
    M8, M9 top sources  0.045 to 0.139   0.106 to 0.282
