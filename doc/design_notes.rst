@@ -180,7 +180,8 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    26 to 53 mV of saturation margin. The mirror unit is 20/2 now, the folded
    branch carries three units (5.2 uA at slow_cold, 11.4 uA at fast_hot),
    and the cascodes and the NMOS mirror were resized. Margins (VDS - VDSAT,
-   25 mA, design-time operating points) are given below.
+   25 mA, design-time operating points, first cut to present) are given
+   below.
 
    ==================  ===============  ===============
    Device              slow_cold (V)    fast_hot (V)
