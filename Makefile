@@ -43,9 +43,6 @@ build/layout/ortrip_core.gds: layout/ortrip_core.tcl layout/extblock.py
 	@grep -q "^ortrip_core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	klayout -zz -rd source=build/layout/ortrip_core_magic.gds -rd target=$@ -r layout/extblock.py
 
-build/ortrip_core.spice: spice/ortrip_core.spice build/xschem/ortrip_sum_amp.spice build/xschem/ortrip_ff_amp.spice
-	cat $^ > $@
-
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: plots

@@ -8,7 +8,9 @@
 xboard  supply vin vout vsns refsrc vref 0 ortrip_board
 xdut    vin 0 vref vout vsns ortrip
 
-.param supply_level = 1.8
+* VIN is started at both ends of its range below; the corner's vdd is only
+* the default
+.param supply_level = {vdd}
 vsupply supply 0 pwl(0 0 10u {supply_level})
 vref    refsrc 0 0.6
 
