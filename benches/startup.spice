@@ -2,8 +2,8 @@
 * ============================================================================
 * startup.spice  Starts, dip recovery and shorted output, bias included
 * ============================================================================
-* Every run feeds VIN at a fixed 1.8 or 3.3 V, whatever the corner's vdd, so
-* each corner is started at both ends of the supply range.
+* Every run feeds VIN at a fixed 1.8 or 3.3 V, whatever the corner's vdd (only
+* the default below), so each corner is started at both ends of the range.
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/ortrip_core.spice
 .include $ROOT/spice/ortrip.spice
@@ -16,7 +16,7 @@ xdut    vin 0 vref vout vsns ortrip
 * ----------------------------------------------------------------------------
 * VIN rises to vhigh in rise, and dips to 1.0 V for 40 us from dip (1 us
 * edges); a dip at 1 s never comes.
-.param vhigh = 1.8
+.param vhigh = {vdd}
 .param rise  = 10u
 .param dip   = 1
 .param load  = 0.1m
