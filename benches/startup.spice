@@ -91,14 +91,14 @@ alterparam dip = 1
 alterparam shunt = 0.1
 alterparam vhigh = 1.8
 reset
-tran 20n 40u
+tran 20n 60u
 let input_ma = -1e3 * i(vsupply)
 wrdata short_low.dat input_ma
 destroy all
 
 alterparam vhigh = 3.3
 reset
-tran 20n 40u
+tran 20n 60u
 let input_ma = -1e3 * i(vsupply)
 wrdata short_high.dat input_ma
 destroy all

@@ -83,8 +83,8 @@ C {lab_pin.sym} 20 780 0 1 {name=p201 lab=NEAR}
 C {lab_pin.sym} -20 750 0 0 {name=p202 lab=P}
 C {lab_pin.sym} 20 720 0 1 {name=p203 lab=VIN}
 C {lab_pin.sym} 20 750 0 1 {name=p204 lab=VIN}
-T {0.9 x MREF, NEAR rises at 0.9 I_LIM and holds the ramp} 360 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MREF2 l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.8 x MREF, NEAR rises at 0.8 I_LIM and holds the ramp} 360 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MREF2 l=2u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 720 0 1 {name=p205 lab=NEAR}
 C {lab_pin.sym} 280 750 0 0 {name=p206 lab=ILIM}
 C {lab_pin.sym} 320 780 0 1 {name=p207 lab=VSS}
