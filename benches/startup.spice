@@ -32,11 +32,6 @@ bload   vout 0 i = {load} * min(max(v(vout) / 0.2, 0), 1)
 * 0.1 Ohm at the VOUT pin in the shorted runs only
 rshort  vout 0 {shunt}
 
-* 1 TOhm from every node to ground gives the held ramp and the hold logic a
-* DC path. Without it the slow_cold start at VIN 1.8 V stalls on a timestep
-* too small where the gate crosses the 0.3 V floor comparator.
-.option rshunt=1e12
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -24,6 +24,11 @@ xwire_ilim  ILIM  VSS cparasitic C=30f
 xwire_near  NEAR  VSS cparasitic C=30f
 xwire_fb    FB    VSS cparasitic C=20f
 xwire_vref  VREF  VSS cparasitic C=20f
+
+* n-well of the pass device array to substrate, which the device models
+* leave out; without it the VIN pin rings against its 1 nH trace and the
+* start-up transients stall on a timestep too small
+xwell_vin   VIN   VSS cparasitic C=2p
 .ends ortrip_open
 
 * ----------------------------------------------------------------------------

@@ -23,7 +23,7 @@ T {cascode current density} 660 670 0 0 0.2 0.2 {}
 T {0.26 to 0.5 V across the PMOS mirrors} 960 670 0 0 0.2 0.2 {}
 T {twice MN4, 10 uA} 1560 670 0 0 0.2 0.2 {}
 T {0.5 uA against MN13} 1260 920 0 0 0.2 0.2 {}
-T {1.35 pF, holds K low while VIN is below threshold and releases the keeper and the limit over about 5 us} 60 1170 0 0 0.2 0.2 {}
+T {0.6 pF, holds K low while VIN is below threshold and releases the keeper and the limit over about 2 us} 60 1170 0 0 0.2 0.2 {}
 T {1 kOhm on, 4 fF and 0.6 nA off} 360 1170 0 0 0.2 0.2 {}
 T {presets RAMP to FB until the bias is up} 960 1170 0 0 0.2 0.2 {}
 T {4 pF, 0.6 V in 100 us} 1260 1170 0 0 0.2 0.2 {}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1520 970 0 1 {name=p122 lab=K}
 C {lab_pin.sym} 1480 1000 0 0 {name=p123 lab=X}
 C {lab_pin.sym} 1520 1030 0 1 {name=p124 lab=VSS}
 C {lab_pin.sym} 1520 1000 0 1 {name=p125 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=C7 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=C7 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1220 0 0 {name=p126 lab=K}
 C {lab_pin.sym} 0 1280 0 0 {name=p127 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1250 0 0 {name=MP6 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -267,8 +267,8 @@ C {lab_pin.sym} 620 2030 0 1 {name=p1031 lab=ILIM}
 C {lab_pin.sym} 580 2000 0 0 {name=p1032 lab=RD}
 C {lab_pin.sym} 620 1970 0 1 {name=p1033 lab=VIN}
 C {lab_pin.sym} 620 2000 0 1 {name=p1034 lab=VIN}
-T {1/100 of MPR, 20 nA} 960 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2000 0 0 {name=MPC l=7.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1/80 of MPR, 25 nA} 960 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2000 0 0 {name=MPC l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2030 0 1 {name=p1035 lab=RC}
 C {lab_pin.sym} 880 2000 0 0 {name=p1036 lab=RD}
 C {lab_pin.sym} 920 1970 0 1 {name=p1037 lab=VIN}
