@@ -291,147 +291,153 @@ C {lab_pin.sym} 920 3280 0 1 {name=p1047 lab=UD}
 C {lab_pin.sym} 880 3250 0 0 {name=p1048 lab=VGP}
 C {lab_pin.sym} 920 3220 0 1 {name=p1049 lab=VIN}
 C {lab_pin.sym} 920 3250 0 1 {name=p1050 lab=VIN}
+T {1 nA keeps RAMP at VIN in DC, so the operating point is the regulated state; 4 % of the ramp current leaks through a hold} 1260 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3250 0 0 {name=MPW l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3280 0 1 {name=p1051 lab=RAMP}
+C {lab_pin.sym} 1180 3250 0 0 {name=p1052 lab=VGP}
+C {lab_pin.sym} 1220 3220 0 1 {name=p1053 lab=VIN}
+C {lab_pin.sym} 1220 3250 0 1 {name=p1054 lab=VIN}
 T {sets the limit before the keeper lets go} 1560 1920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2000 0 0 {name=MPK l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2030 0 1 {name=p1051 lab=LIM}
-C {lab_pin.sym} 1480 2000 0 0 {name=p1052 lab=K}
-C {lab_pin.sym} 1520 1970 0 1 {name=p1053 lab=VIN}
-C {lab_pin.sym} 1520 2000 0 1 {name=p1054 lab=VIN}
+C {lab_pin.sym} 1520 2030 0 1 {name=p1055 lab=LIM}
+C {lab_pin.sym} 1480 2000 0 0 {name=p1056 lab=K}
+C {lab_pin.sym} 1520 1970 0 1 {name=p1057 lab=VIN}
+C {lab_pin.sym} 1520 2000 0 1 {name=p1058 lab=VIN}
 T {4 nA pull-up} 60 2170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MHP l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2280 0 1 {name=p1055 lab=HN}
-C {lab_pin.sym} -20 2250 0 0 {name=p1056 lab=VGP}
-C {lab_pin.sym} 20 2220 0 1 {name=p1057 lab=VIN}
-C {lab_pin.sym} 20 2250 0 1 {name=p1058 lab=VIN}
+C {lab_pin.sym} 20 2280 0 1 {name=p1059 lab=HN}
+C {lab_pin.sym} -20 2250 0 0 {name=p1060 lab=VGP}
+C {lab_pin.sym} 20 2220 0 1 {name=p1061 lab=VIN}
+C {lab_pin.sym} 20 2250 0 1 {name=p1062 lab=VIN}
 T {limit active} 360 2170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2250 0 0 {name=MH1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2220 0 1 {name=p1059 lab=HN}
-C {lab_pin.sym} 280 2250 0 0 {name=p1060 lab=LIM}
-C {lab_pin.sym} 320 2280 0 1 {name=p1061 lab=VSS}
-C {lab_pin.sym} 320 2250 0 1 {name=p1062 lab=VSS}
+C {lab_pin.sym} 320 2220 0 1 {name=p1063 lab=HN}
+C {lab_pin.sym} 280 2250 0 0 {name=p1064 lab=LIM}
+C {lab_pin.sym} 320 2280 0 1 {name=p1065 lab=VSS}
+C {lab_pin.sym} 320 2250 0 1 {name=p1066 lab=VSS}
 T {0.25 uA, GF rises while G is below RM (0.3 V)} 660 2170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2250 0 0 {name=MGT l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 2280 0 1 {name=p1063 lab=GTAIL}
-C {lab_pin.sym} 580 2250 0 0 {name=p1064 lab=VGP}
-C {lab_pin.sym} 620 2220 0 1 {name=p1065 lab=VIN}
-C {lab_pin.sym} 620 2250 0 1 {name=p1066 lab=VIN}
+C {lab_pin.sym} 620 2280 0 1 {name=p1067 lab=GTAIL}
+C {lab_pin.sym} 580 2250 0 0 {name=p1068 lab=VGP}
+C {lab_pin.sym} 620 2220 0 1 {name=p1069 lab=VIN}
+C {lab_pin.sym} 620 2250 0 1 {name=p1070 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2250 0 0 {name=MG1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2280 0 1 {name=p1067 lab=GF}
-C {lab_pin.sym} 880 2250 0 0 {name=p1068 lab=G}
-C {lab_pin.sym} 920 2220 0 1 {name=p1069 lab=GTAIL}
-C {lab_pin.sym} 920 2250 0 1 {name=p1070 lab=GTAIL}
+C {lab_pin.sym} 920 2280 0 1 {name=p1071 lab=GF}
+C {lab_pin.sym} 880 2250 0 0 {name=p1072 lab=G}
+C {lab_pin.sym} 920 2220 0 1 {name=p1073 lab=GTAIL}
+C {lab_pin.sym} 920 2250 0 1 {name=p1074 lab=GTAIL}
 T {gate at its floor} 1260 2170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2250 0 0 {name=MH2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2220 0 1 {name=p1071 lab=HN}
-C {lab_pin.sym} 1180 2250 0 0 {name=p1072 lab=GF}
-C {lab_pin.sym} 1220 2280 0 1 {name=p1073 lab=VSS}
-C {lab_pin.sym} 1220 2250 0 1 {name=p1074 lab=VSS}
+C {lab_pin.sym} 1220 2220 0 1 {name=p1075 lab=HN}
+C {lab_pin.sym} 1180 2250 0 0 {name=p1076 lab=GF}
+C {lab_pin.sym} 1220 2280 0 1 {name=p1077 lab=VSS}
+C {lab_pin.sym} 1220 2250 0 1 {name=p1078 lab=VSS}
 T {HOLD inverter} 1560 2170 0 0 0.2 0.2 {}
 T {pass current above 0.9 I_LIM} 1560 2420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2500 0 0 {name=MH3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 2470 0 1 {name=p1075 lab=HN}
-C {lab_pin.sym} 1480 2500 0 0 {name=p1076 lab=NEAR}
-C {lab_pin.sym} 1520 2530 0 1 {name=p1077 lab=VSS}
-C {lab_pin.sym} 1520 2500 0 1 {name=p1078 lab=VSS}
+C {lab_pin.sym} 1520 2470 0 1 {name=p1079 lab=HN}
+C {lab_pin.sym} 1480 2500 0 0 {name=p1080 lab=NEAR}
+C {lab_pin.sym} 1520 2530 0 1 {name=p1081 lab=VSS}
+C {lab_pin.sym} 1520 2500 0 1 {name=p1082 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2250 0 0 {name=MI1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2280 0 1 {name=p1079 lab=HOLD}
-C {lab_pin.sym} 1480 2250 0 0 {name=p1080 lab=HN}
-C {lab_pin.sym} 1520 2220 0 1 {name=p1081 lab=VIN}
-C {lab_pin.sym} 1520 2250 0 1 {name=p1082 lab=VIN}
+C {lab_pin.sym} 1520 2280 0 1 {name=p1083 lab=HOLD}
+C {lab_pin.sym} 1480 2250 0 0 {name=p1084 lab=HN}
+C {lab_pin.sym} 1520 2220 0 1 {name=p1085 lab=VIN}
+C {lab_pin.sym} 1520 2250 0 1 {name=p1086 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MI2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2470 0 1 {name=p1083 lab=HOLD}
-C {lab_pin.sym} -20 2500 0 0 {name=p1084 lab=HN}
-C {lab_pin.sym} 20 2530 0 1 {name=p1085 lab=VSS}
-C {lab_pin.sym} 20 2500 0 1 {name=p1086 lab=VSS}
+C {lab_pin.sym} 20 2470 0 1 {name=p1087 lab=HOLD}
+C {lab_pin.sym} -20 2500 0 0 {name=p1088 lab=HN}
+C {lab_pin.sym} 20 2530 0 1 {name=p1089 lab=VSS}
+C {lab_pin.sym} 20 2500 0 1 {name=p1090 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3000 0 0 {name=MG2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 3030 0 1 {name=p1087 lab=GD}
-C {lab_pin.sym} 1480 3000 0 0 {name=p1088 lab=RM}
-C {lab_pin.sym} 1520 2970 0 1 {name=p1089 lab=GTAIL}
-C {lab_pin.sym} 1520 3000 0 1 {name=p1090 lab=GTAIL}
+C {lab_pin.sym} 1520 3030 0 1 {name=p1091 lab=GD}
+C {lab_pin.sym} 1480 3000 0 0 {name=p1092 lab=RM}
+C {lab_pin.sym} 1520 2970 0 1 {name=p1093 lab=GTAIL}
+C {lab_pin.sym} 1520 3000 0 1 {name=p1094 lab=GTAIL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3250 0 0 {name=MG3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3220 0 1 {name=p1091 lab=GD}
-C {lab_pin.sym} -20 3250 0 0 {name=p1092 lab=GD}
-C {lab_pin.sym} 20 3280 0 1 {name=p1093 lab=VSS}
-C {lab_pin.sym} 20 3250 0 1 {name=p1094 lab=VSS}
+C {lab_pin.sym} 20 3220 0 1 {name=p1095 lab=GD}
+C {lab_pin.sym} -20 3250 0 0 {name=p1096 lab=GD}
+C {lab_pin.sym} 20 3280 0 1 {name=p1097 lab=VSS}
+C {lab_pin.sym} 20 3250 0 1 {name=p1098 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3250 0 0 {name=MG4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3220 0 1 {name=p1095 lab=GF}
-C {lab_pin.sym} 280 3250 0 0 {name=p1096 lab=GD}
-C {lab_pin.sym} 320 3280 0 1 {name=p1097 lab=VSS}
-C {lab_pin.sym} 320 3250 0 1 {name=p1098 lab=VSS}
+C {lab_pin.sym} 320 3220 0 1 {name=p1099 lab=GF}
+C {lab_pin.sym} 280 3250 0 0 {name=p1100 lab=GD}
+C {lab_pin.sym} 320 3280 0 1 {name=p1101 lab=VSS}
+C {lab_pin.sym} 320 3250 0 1 {name=p1102 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 2500 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 2470 0 0 {name=p1099 lab=RS}
-C {lab_pin.sym} 300 2530 0 0 {name=p1100 lab=VSS}
+C {lab_pin.sym} 300 2470 0 0 {name=p1103 lab=RS}
+C {lab_pin.sym} 300 2530 0 0 {name=p1104 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 2500 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 2470 0 0 {name=p1101 lab=FO}
-C {lab_pin.sym} 600 2530 0 0 {name=p1102 lab=VSS}
+C {lab_pin.sym} 600 2470 0 0 {name=p1105 lab=FO}
+C {lab_pin.sym} 600 2530 0 0 {name=p1106 lab=VSS}
 T {wide, keeps MFO out of triode at VIN 1.8 V} 960 2420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2500 0 0 {name=MPR l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2530 0 1 {name=p1103 lab=RD}
-C {lab_pin.sym} 880 2500 0 0 {name=p1104 lab=RD}
-C {lab_pin.sym} 920 2470 0 1 {name=p1105 lab=VIN}
-C {lab_pin.sym} 920 2500 0 1 {name=p1106 lab=VIN}
+C {lab_pin.sym} 920 2530 0 1 {name=p1107 lab=RD}
+C {lab_pin.sym} 880 2500 0 0 {name=p1108 lab=RD}
+C {lab_pin.sym} 920 2470 0 1 {name=p1109 lab=VIN}
+C {lab_pin.sym} 920 2500 0 1 {name=p1110 lab=VIN}
 T {1.42 V falling, 1.48 V rising, 3 uA at 1.8 V} 60 2670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2750 0 0 {name=RU1 w=0.5e-6 l=675e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2720 0 0 {name=p1107 lab=VIN}
-C {lab_pin.sym} 0 2780 0 0 {name=p1108 lab=UT}
+C {lab_pin.sym} 0 2720 0 0 {name=p1111 lab=VIN}
+C {lab_pin.sym} 0 2780 0 0 {name=p1112 lab=UT}
 C {sg13g2_pr/rppd.sym} 100 2750 0 0 {name=RU2 w=0.5e-6 l=450e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2720 0 0 {name=p1109 lab=UT}
-C {lab_pin.sym} 100 2780 0 0 {name=p1110 lab=UB}
+C {lab_pin.sym} 100 2720 0 0 {name=p1113 lab=UT}
+C {lab_pin.sym} 100 2780 0 0 {name=p1114 lab=UB}
 C {sg13g2_pr/rppd.sym} 200 2750 0 0 {name=RU3 w=0.5e-6 l=29e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 2720 0 0 {name=p1111 lab=UB}
-C {lab_pin.sym} 200 2780 0 0 {name=p1112 lab=VSS}
+C {lab_pin.sym} 200 2720 0 0 {name=p1115 lab=UB}
+C {lab_pin.sym} 200 2780 0 0 {name=p1116 lab=VSS}
 T {hysteresis, shorts RU3 while VIN is low} 360 2670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2750 0 0 {name=MUH l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2720 0 1 {name=p1113 lab=UB}
-C {lab_pin.sym} 280 2750 0 0 {name=p1114 lab=UV}
-C {lab_pin.sym} 320 2780 0 1 {name=p1115 lab=VSS}
-C {lab_pin.sym} 320 2750 0 1 {name=p1116 lab=VSS}
+C {lab_pin.sym} 320 2720 0 1 {name=p1117 lab=UB}
+C {lab_pin.sym} 280 2750 0 0 {name=p1118 lab=UV}
+C {lab_pin.sym} 320 2780 0 1 {name=p1119 lab=VSS}
+C {lab_pin.sym} 320 2750 0 1 {name=p1120 lab=VSS}
 T {0.5 uA comparator, UT above VREF keeps MU1 off and the tail still} 660 2670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2750 0 0 {name=MUT l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 2780 0 1 {name=p1117 lab=UTAIL}
-C {lab_pin.sym} 580 2750 0 0 {name=p1118 lab=VGP}
-C {lab_pin.sym} 620 2720 0 1 {name=p1119 lab=VIN}
-C {lab_pin.sym} 620 2750 0 1 {name=p1120 lab=VIN}
+C {lab_pin.sym} 620 2780 0 1 {name=p1121 lab=UTAIL}
+C {lab_pin.sym} 580 2750 0 0 {name=p1122 lab=VGP}
+C {lab_pin.sym} 620 2720 0 1 {name=p1123 lab=VIN}
+C {lab_pin.sym} 620 2750 0 1 {name=p1124 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2750 0 0 {name=MU1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2780 0 1 {name=p1121 lab=UD}
-C {lab_pin.sym} 880 2750 0 0 {name=p1122 lab=UT}
-C {lab_pin.sym} 920 2720 0 1 {name=p1123 lab=UTAIL}
-C {lab_pin.sym} 920 2750 0 1 {name=p1124 lab=UTAIL}
+C {lab_pin.sym} 920 2780 0 1 {name=p1125 lab=UD}
+C {lab_pin.sym} 880 2750 0 0 {name=p1126 lab=UT}
+C {lab_pin.sym} 920 2720 0 1 {name=p1127 lab=UTAIL}
+C {lab_pin.sym} 920 2750 0 1 {name=p1128 lab=UTAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2750 0 0 {name=MU2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2780 0 1 {name=p1125 lab=UO}
-C {lab_pin.sym} 1180 2750 0 0 {name=p1126 lab=VREF}
-C {lab_pin.sym} 1220 2720 0 1 {name=p1127 lab=UTAIL}
-C {lab_pin.sym} 1220 2750 0 1 {name=p1128 lab=UTAIL}
+C {lab_pin.sym} 1220 2780 0 1 {name=p1129 lab=UO}
+C {lab_pin.sym} 1180 2750 0 0 {name=p1130 lab=VREF}
+C {lab_pin.sym} 1220 2720 0 1 {name=p1131 lab=UTAIL}
+C {lab_pin.sym} 1220 2750 0 1 {name=p1132 lab=UTAIL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2750 0 0 {name=MU3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 2720 0 1 {name=p1129 lab=UD}
-C {lab_pin.sym} 1480 2750 0 0 {name=p1130 lab=UD}
-C {lab_pin.sym} 1520 2780 0 1 {name=p1131 lab=VSS}
-C {lab_pin.sym} 1520 2750 0 1 {name=p1132 lab=VSS}
+C {lab_pin.sym} 1520 2720 0 1 {name=p1133 lab=UD}
+C {lab_pin.sym} 1480 2750 0 0 {name=p1134 lab=UD}
+C {lab_pin.sym} 1520 2780 0 1 {name=p1135 lab=VSS}
+C {lab_pin.sym} 1520 2750 0 1 {name=p1136 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MU4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2970 0 1 {name=p1133 lab=UO}
-C {lab_pin.sym} -20 3000 0 0 {name=p1134 lab=UD}
-C {lab_pin.sym} 20 3030 0 1 {name=p1135 lab=VSS}
-C {lab_pin.sym} 20 3000 0 1 {name=p1136 lab=VSS}
+C {lab_pin.sym} 20 2970 0 1 {name=p1137 lab=UO}
+C {lab_pin.sym} -20 3000 0 0 {name=p1138 lab=UD}
+C {lab_pin.sym} 20 3030 0 1 {name=p1139 lab=VSS}
+C {lab_pin.sym} 20 3000 0 1 {name=p1140 lab=VSS}
 T {UV is high while VIN is below the threshold} 360 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 3000 0 0 {name=MUI1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 3030 0 1 {name=p1137 lab=UV}
-C {lab_pin.sym} 280 3000 0 0 {name=p1138 lab=UO}
-C {lab_pin.sym} 320 2970 0 1 {name=p1139 lab=VIN}
-C {lab_pin.sym} 320 3000 0 1 {name=p1140 lab=VIN}
+C {lab_pin.sym} 320 3030 0 1 {name=p1141 lab=UV}
+C {lab_pin.sym} 280 3000 0 0 {name=p1142 lab=UO}
+C {lab_pin.sym} 320 2970 0 1 {name=p1143 lab=VIN}
+C {lab_pin.sym} 320 3000 0 1 {name=p1144 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3000 0 0 {name=MUI2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2970 0 1 {name=p1141 lab=UV}
-C {lab_pin.sym} 580 3000 0 0 {name=p1142 lab=UO}
-C {lab_pin.sym} 620 3030 0 1 {name=p1143 lab=VSS}
-C {lab_pin.sym} 620 3000 0 1 {name=p1144 lab=VSS}
+C {lab_pin.sym} 620 2970 0 1 {name=p1145 lab=UV}
+C {lab_pin.sym} 580 3000 0 0 {name=p1146 lab=UO}
+C {lab_pin.sym} 620 3030 0 1 {name=p1147 lab=VSS}
+C {lab_pin.sym} 620 3000 0 1 {name=p1148 lab=VSS}
 T {keeper on while VIN is low} 960 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 3000 0 0 {name=MNU l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2970 0 1 {name=p1145 lab=K}
-C {lab_pin.sym} 880 3000 0 0 {name=p1146 lab=UV}
-C {lab_pin.sym} 920 3030 0 1 {name=p1147 lab=VSS}
-C {lab_pin.sym} 920 3000 0 1 {name=p1148 lab=VSS}
+C {lab_pin.sym} 920 2970 0 1 {name=p1149 lab=K}
+C {lab_pin.sym} 880 3000 0 0 {name=p1150 lab=UV}
+C {lab_pin.sym} 920 3030 0 1 {name=p1151 lab=VSS}
+C {lab_pin.sym} 920 3000 0 1 {name=p1152 lab=VSS}
 T {presets RAMP to FB while VIN is low, wide for VGS near 0.5 V in a dip} 1260 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=MNP l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2970 0 1 {name=p1149 lab=RAMP}
-C {lab_pin.sym} 1180 3000 0 0 {name=p1150 lab=UV}
-C {lab_pin.sym} 1220 3030 0 1 {name=p1151 lab=FB}
-C {lab_pin.sym} 1220 3000 0 1 {name=p1152 lab=VSS}
+C {lab_pin.sym} 1220 2970 0 1 {name=p1153 lab=RAMP}
+C {lab_pin.sym} 1180 3000 0 0 {name=p1154 lab=UV}
+C {lab_pin.sym} 1220 3030 0 1 {name=p1155 lab=FB}
+C {lab_pin.sym} 1220 3000 0 1 {name=p1156 lab=VSS}
