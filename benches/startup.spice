@@ -37,11 +37,6 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) v(xdut.g) i(vsupply)
 
-* 1 TOhm from every node to ground gives the held ramp and the hold logic a
-* DC path. Without it the slow_cold start at VIN 1.8 V stalls on a timestep
-* too small where the gate crosses the 0.3 V floor comparator.
-option rshunt=1e12
-
 * 10 us ramps at both ends of VIN, 0.1 mA
 alterparam vhigh = 1.8
 reset
@@ -91,14 +86,14 @@ alterparam dip = 1
 alterparam shunt = 0.1
 alterparam vhigh = 1.8
 reset
-tran 20n 40u
+tran 20n 60u
 let input_ma = -1e3 * i(vsupply)
 wrdata short_low.dat input_ma
 destroy all
 
 alterparam vhigh = 3.3
 reset
-tran 20n 40u
+tran 20n 60u
 let input_ma = -1e3 * i(vsupply)
 wrdata short_high.dat input_ma
 destroy all
