@@ -276,3 +276,53 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
 7.7 VE picked up 0.26 fF from VIN
    The VE connection crossed the VIN track. The summing pair goes first in
    the PMOS row now, and the coupling is 0.002 fF.
+
+8 Start-up and current limit
+----------------------------
+
+8.1 Reference follower out of range at 3.3 V
+   A follower with a PMOS output stage could not reach VIN - VSG at 3.3 V,
+   so the limit reference read 1.13 V in place of 0.6 V. An NMOS follower
+   with a PMOS mirror replaced it.
+
+8.2 Sense ratio spread
+   A 1:100 sense mirror with a 0.5 um wide device read 48 to 83 over
+   corners. Two 10:1 mirrors of equal fingers trip at 96 to 107 mA with an
+   ideal 2 uA reference.
+
+8.3 Dip recovery at 159 mA
+   The bias stays up at VIN 1.0 V, so a reset on bias loss never fired. A
+   VIN monitor (1.42 V falling, 1.48 V rising) against VREF turns the keeper
+   on and presets the ramp to FB. It reads a headroom-starved comparator as
+   VIN low, for slow_cold. The follower's copy of VREF collapses at 1.0 V,
+   so it cannot serve as the monitor's reference.
+
+8.4 Surges through the limit's dead zone
+   LIM idles at 0 V and must climb to MLIM's threshold before it acts, so a
+   short drew 213 mA. NEAR (0.9 I_LIM) holds the ramp early, and a fast path
+   charges LIM one way above 1.25 I_LIM.
+
+8.5 Ringing at slow_cold
+   With the summing amplifier railed the limit loop becomes type 2 through
+   the Miller capacitor. MLIM at 2/2 with 50 kOhm and 4 pF on LIM damps it.
+
+8.6 25 mA start stalled at slow_cold
+   An NMOS-threshold detector of the gate floor tripped at G = 0.5 V. A
+   comparator against 0.3 V replaced it.
+
+8.7 Timestep stalls at the VIN trace
+   Runs stalled with a timestep too small at the VIN trace. 2 pF on VIN in
+   spice/ortrip.spice, an estimate of the pass array's n-well that the
+   device models leave out, cured it.
+
+8.8 Negative VOUT operating points
+   The held ramp floated at DC, and operating points came out with VOUT at
+   -2.9 V. A 1 nA pull-up on the ramp gives the regulated state a DC path.
+
+8.9 Design-time start-up runs
+   With the summing amplifier's output current scaled to 0.6 at fast_hot,
+   the start settled in 96.8 us with a 99.5 mA peak, VOUT at most 1.2013 V
+   and a 96.7 mA limit, so the limit covers the case of DR4. A 1 ms VIN ramp
+   at slow_cold peaked at 119.0 mA from VIN, with VOUT at most 1.1997 V and
+   within 2 % at 937.6 us (VSG at most 1.64 V). Both runs are on the
+   schematic core.

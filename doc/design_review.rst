@@ -11,9 +11,12 @@ Ortrip design review
 The plan was broken by reading it against the specification, working concrete
 cases through it at the worst corner. Each fault below names the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
-it. Figures are from `signoff run signoff/ortrip.toml` on the schematic unless
-the entry says otherwise. Cases R1 and R2 come from a second reading of the plan with the
-specification, made without simulation.
+it. Figures are from `signoff run signoff/ortrip.toml` on @COMMIT@, with the
+summing and feed-forward amplifiers extracted from the drawn core, unless the
+entry says otherwise. Cases R1 and R2 come from a second reading of the plan
+with the specification, made without simulation. DR10 to DR19 come from a
+review of the first cut, run at the four corners and at nine crossed corners,
+and of the revised start-up.
 
 2 Faults
 --------
@@ -35,14 +38,17 @@ run is not built yet and the item stands in signoff/pending.
        feedback factor at 3.5 times its zero and leaves about 35 degrees of
        margin.
      - serious
-     - Rz (25 kOhm, about Rff1/2) in series with Cff1 bounds the noise gain.
-       The lead stays, because without it the ripple at the gate lags by 9 to
-       14 degrees at 1 MHz against the 5 degree budget.
-     - stb_amps at every corner (pm_ff_amp, 66.2 degrees worst). The planted
-       fault ff_lead_without_rz drops the margin to 40 degrees at typical.
-       The run without the lead was made only in a design-time block bench
-       that is not part of the project (71 to 85 degrees without, 62 to 77
-       with), so the side-by-side run in stb_amps is pending.
+     - Rz in series with Cff1 bounds the noise gain. Rz is Rff1 (50 kOhm)
+       with Cff1 at 0.64 pF now, which centres the 1 MHz gate phase within
+       1 degree. The lead stays, because without it PSR at 1 MHz falls by 13
+       to 25 dB (design notes 6.1).
+     - stb_amps at every corner (pm_ff_amp, @DR1@). make review-ff-lead
+       runs stb_amps on the schematic with and without the lead: summing
+       margins 64.8/64.7, 66.5/66.3, 67.6/67.4 and 61.3/61.3 degrees and
+       feed-forward margins 78.7/80.4, 78.8/80.9, 80.8/82.8 and 83.4/86.1
+       degrees at typical, slow_cold, slow_hot and fast_hot. The planted
+       fault ff_lead_without_rz (schematic and layout) breaks the loop on
+       the extracted core.
    * - DR2
      - At fast_hot and 0.1 mA the pass device needs VSG near 0.2 V, above the
        summing amplifier's planned swing.
@@ -60,24 +66,21 @@ run is not built yet and the item stands in signoff/pending.
      - serious
      - The input pair's well is tied to its common source, the tail has a
        cascode, and a 20 kOhm resistor on the VREF gate balances the source
-       impedances. In the closed loop the figure (V(FB) - V(VREF)) / V(VIN)
-       carries the loop's own error (half the VOUT ripple), so it reads
-       -71.5 to -76.4 dB over corners and samples while PSR at 1 MHz is 70.9
-       dB or more.
-     - psr prints ea_input_coupling_db. The -90 dB target is held only in
-       the error amplifier's design-time block bench (-93 to -97 dB, not part
-       of the project), and the 10 fF sensitivity run is not built (pending).
+       impedances.
+     - The error amplifier's design-time block bench, loop open: the
+       differential ripple at the gates, (V(FB) - V(VREFG)) / V(VIN), is -93
+       to -105 dB over the four corners. psr prints the same figure in the
+       closed loop (ea_input_coupling_db, @DR3@), where it carries the
+       loop's own error. make review-coupling gives the sensitivity (DR13).
    * - DR4
      - At fast_hot the Rs network holds the pass gate low before the bias is
        up, so the pass device passes 0.6 to 0.8 A and VOUT overshoots.
      - serious
-     - A keeper holds G at VIN until the bias is up, and the error amplifier
-       follows a 50 us soft-start ramp.
-     - startup at every corner prints peak VOUT, peak input current, peak
-       VSG and VSD and the settling time. VOUT never passes 1.2012 V, but at
-       fast_hot the input current peaks at 478 mA at the end of the VIN ramp
-       (pending, startup_inrush). The run with the summing amplifier's
-       output current scaled to 0.6 is not built (pending).
+     - A keeper holds G at VIN until the bias is up; the current limit and
+       the held ramp of DR10 bound the start after it.
+     - startup at both supplies at every corner (@DR4@). The design-time
+       run with the summing amplifier's output current at 0.6 at fast_hot
+       settled in 96.8 us with a 99.5 mA peak and VOUT at most 1.2013 V.
    * - DR5
      - Breaking an amplifier loop at G/GFB or F/FFB leaves the main loop
        closed, so the return ratio crosses unity more than once.
@@ -110,18 +113,17 @@ run is not built yet and the item stands in signoff/pending.
    * - DR9
      - The first CPU count of one CI pass was 110 minutes, not 170.
      - minor
-     - Operating points start from fitted hints, so the op-based benches
-       take seconds. Faults aim at stb_amps and iq.
-     - One whole sign-off run took 5 min 37 s on eight cores (39 CPU
-       minutes), the two planted faults included.
+     - Operating points come from a settling pseudo-transient (DR11), and
+       faults aim at short benches (iq, bias_startup, stb_amps).
+     - @DR9@
    * - R1
      - Nothing puts the extracted core into the regulator, so PSR could pass
        on the schematic core and ship below 50 dB.
      - serious
-     - The psr and model benches will instantiate the freshly extracted
-       ortrip_core with mismatch, and fail when that netlist is missing.
-     - Not built until the core is drawn (pending,
-       extracted_core_in_regulator).
+     - The core's cell in signoff/ortrip.toml carries its layout, so every
+       bench, psr with its eight mismatch samples included, simulates the
+       freshly extracted core, and a missing layout fails every row.
+     - psr_1mhz on the extracted core with mismatch (@R1@).
    * - R2
      - Error figures with only an upper limit pass any large negative error:
        VOUT at 0 V would read -100 % and pass function.
@@ -131,3 +133,106 @@ run is not built yet and the item stands in signoff/pending.
        both sides. model.psr_error_db will be a size too.
      - tests/post.test (function-dead gives 100 %, psr-crosscheck-below and
        -above both give 10 dB) and tests/measure.test (error-signs).
+   * - DR10
+     - The keeper lets go while VE, VFF, FB and the ramp sit near 0 V, so the
+       summing amplifier drives the gate to its floor and the start draws
+       159 mA at typical and up to 513 mA at fast_hot, with as much again
+       after a VIN dip.
+     - serious
+     - A 1:1000 sense device in the pass array and a limit that acts through
+       the summing amplifier's sink (DR19), a reference from VREF (DR18),
+       and a ramp that holds while the limit is near and is preset to FB
+       (DR16, DR17).
+     - startup at both ends of VIN at every corner, a 1 us ramp, a 25 mA
+       start with a dip to 1.0 V and a shorted VOUT; rows start_input_peak,
+       start_vout_peak, load_start, current_limit, short_input_peak and
+       limit_ringing. @DR10@
+   * - DR11
+     - 27 start hints named nets inside the core, which extraction renames,
+       and the first hint set missed at crossed corners, where the failed
+       attempt voided stb_amps and stb_loop.
+     - serious
+     - No hint files. benches/run.tcl settles each deck's own circuit by a
+       pseudo-transient, steps the load up in a transient, and starts Newton
+       from the node voltages reached; any fallback message fails the run.
+       No deck names a net inside the core.
+     - Every operating-point bench on the extracted core at every corner
+       (@DR11@) and at the nine crossed corners (design notes, section 8);
+       tests/run.test.
+   * - DR12
+     - With the bias start-up broken the regulator stays at 5 uV and iq still
+       passes; bias_startup passes a flat 2 pA record; start-up and function
+       ran at one supply a corner.
+     - serious
+     - iq judges only a VOUT within 2 % of 1.2 V, bias_startup prints the
+       final summing amplifier bias current for the row bias_window (5 to
+       20 uA), and function and startup start both ends of VIN.
+     - The planted fault bias_startup_pullup_off (1.7 pA, caught by
+       bias_window); tests/post.test (iq-dead, function-one-supply).
+   * - DR13
+     - About 1 fF from VIN onto FB, the VREF gate or VE costs several dB at
+       70 dB.
+     - serious
+     - The drawn core keeps VE, F, SN and FN between VSS tracks; its
+       extraction gives 0.002 fF from VIN onto VE, 0.157 fF onto SN and
+       0.011 fF onto FN. FB and the VREF gate lie in the error amplifier,
+       which is not drawn yet.
+     - make review-coupling at typical (.ac, schematic): 1, 3 and 10 fF give
+       71.0, 62.2 and 52.0 dB onto FB, 73.2, 62.9 and 52.2 dB onto VREFG,
+       and 83.5, 78.8 and 70.7 dB onto VE, against 87.0 dB with none; the
+       10 fF transient on FB agrees within 0.002 dB.
+   * - DR14
+     - The error amplifier's folded branch carries 1.75 uA at slow_cold and
+       several devices keep 26 to 53 mV of margin; the feed-forward output
+       sink is in triode at fast_hot.
+     - minor
+     - Folded branch of three 20/2 units (5.2 uA at slow_cold), resized
+       cascodes and mirror; the feed-forward sink at 50/1.
+     - Design-time operating points (design notes 5.1 and 5.3). Every device
+       but the NMOS stack keeps 100 mV; M4 to M7 keep 56 to 78 mV at the
+       corner that limits each (pending, ea_margin).
+   * - DR15
+     - Above the board resonance the gate moves 2.4 times the VIN ripple at
+       -94 degrees, 7 to 9 dB worse than a still gate, and the stretch row
+       reads 32 dB.
+     - serious for the stretch row
+     - The lead became Rz = Rff1 with 0.64 pF, which halves its
+       high-frequency boost. Two more attempts were worse (design notes 6.1).
+       With the input held still slow_cold reaches only 40.1 dB.
+     - psr prints psr_10mhz_db (stretch row, @DR15@) and psr_ac prints the
+       .ac PSR at 1 and 10 MHz with the feed-forward input working and held
+       still at every corner (@DR15AC@).
+   * - DR16
+     - A ramp reset on dropout restarts from 0 V, so VOUT falls to about
+       0.66 V after a dip at 25 mA.
+     - serious
+     - The ramp is reset only by the VIN monitor and is preset to FB while
+       it is reset, so it restarts from the present VOUT.
+     - startup: the 25 mA start with a dip to 1.0 V for 40 us (@DR16@).
+   * - DR17
+     - At slow_cold, 1.8 V and 25 mA the gate can sit at its floor near full
+       charge, which a dropout re-arm would take for dropout, over and over.
+     - serious
+     - The ramp holds while NEAR (0.9 I_LIM) is up or the gate is below
+       0.3 V, and resets only on the VIN monitor.
+     - startup (load_start at every corner, @DR17@) and a 1 ms VIN ramp at
+       slow_cold (design-time, 119 mA peak, VOUT within 2 % at 937.6 us).
+   * - DR18
+     - A reference from the beta multiplier spreads about 2:1, so the limit
+       would span about 50 to 145 mA.
+     - serious
+     - 2 uA from VREF across 300 kOhm of rppd through a follower sets the
+       limit and charges the ramp.
+     - startup: current_limit at VIN 3.3 V and current_limit_low_vin at
+       1.8 V at every corner (@DR18@).
+   * - DR19
+     - A clamp fighting the summing amplifier's railed sink either crosses
+       near 350 MHz or lets the pass run about 0.5 A past the limit.
+     - serious
+     - The limit pulls down the gate of the summing amplifier's sink through
+       MLIM (2/2), so its loop uses the summing amplifier's Miller
+       capacitor, damped by 50 kOhm and 4 pF on LIM.
+     - startup: the shorted runs at both supplies, limit_ringing (fall below
+       the settled current after the peak, @DR19@). The run with the summing
+       amplifier's output current at 0.6 (design-time, fast_hot) started in
+       96.8 us with a 99.5 mA peak, so the limit covers DR4.

@@ -40,32 +40,23 @@ The macro has five pins.
 
 ## 3 Results
 
-The table gives the worst figure of each row of the specification over the
-corners and mismatch samples that the row names. Every figure comes from
-`signoff run signoff/ortrip.toml` on the schematic (all five leaf cells as
-xschem netlists, the core not yet drawn), with the board of the
-specification in every bench.
+The table gives the worst figure of each row over the corners and mismatch
+samples that the row names. Every figure comes from one
+`signoff run signoff/ortrip.toml` (and `signoff/ortrip_core.toml` for the
+core's row) on @COMMIT@, with the board of the specification in every bench.
+The summing and feed-forward amplifiers are simulated as extracted from the
+drawn core (capacitance only, rows marked "extracted"); the bias, error
+amplifier and pass device are schematics. Rows below the line are the
+project's own start-up and limit rows.
 
 | Row | Limit | Worst | Bench, corner |
 |-----|-------|-------|---------------|
-| function_typical | at most 2 % | 0.16 % | function, typical |
-| function | at most 2 % | 0.20 % | function, slow_cold |
-| psr_1mhz | at least 50 dB | 70.9 dB | psr, slow_cold, sample 8 |
-| psr_crosscheck | at most 2 dB | 0.05 dB | psr, typical, sample 7 |
-| psr_10mhz (stretch) | at least 40 dB | 31.8 dB, missed | psr, typical, sample 1 |
-| regulation (3 sigma) | -2 to 2 % | -0.86 % | regulation, fast_hot, VIN 1.8 V, 16 samples |
-| load_step | at most 30 mV | 5.5 mV | load_step, slow_cold |
-| iq | at most 500 uA | 288 uA | iq, typical |
-| pm_loop | at least 45 deg | 78.4 deg | stb_loop, slow_cold |
-| pm_sum_amp | at least 45 deg | 55.7 deg | stb_amps, fast_hot |
-| pm_ff_amp | at least 45 deg | 66.2 deg | stb_amps, typical |
-| startup | at most 200 us | 76.7 us | startup, slow_cold |
-| bias_startup | at most 20 us | 6.8 us | bias_startup, slow_cold |
-| model_psr | at most 4 dB | not built | model bench, not built |
+@TABLE@
 
-PSR at 1 MHz is judged here on the schematic core. The specification asks
-for it on the extracted core with mismatch, which waits for the drawn core;
-signoff/pending lists that and every other part not built yet.
+The stretch row psr_10mhz gates nothing and is missed at every corner.
+signoff/pending lists it, the model and the datasheet, which are not built
+yet, and the core's row, which the sign-off tool holds open while the rest of
+the regulator around the core is undrawn.
 
 ## 4 Use
 
@@ -89,7 +80,8 @@ the items of signoff/pending open.
 ## 6 Requirements
 
 The build runs on the chip machine image, which carries ngspice 45, xschem,
-signoff and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The
+Magic, KLayout, netgen, signoff and the IHP SG13G2 kit under `$PDK_ROOT`
+(default /opt/pdk). The
 Debian packages tcl, make, patch and git are installed by `.ci/run`.
 
 ## 7 Files
@@ -98,7 +90,8 @@ Debian packages tcl, make, patch and git are installed by `.ci/run`.
 |--------|----------|
 | xschem/ | the five leaf cells, one .sch and .sym each |
 | spice/ | ortrip_core (summing and feed-forward amplifiers), ortrip_open and ortrip |
-| benches/ | one ngspice deck a bench, the board, the measurement scripts and the operating point hints |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic script of the drawn core, its EXTBlock step and its plot |
+| benches/ | one ngspice deck a bench, the board, the bench runner and the measurement scripts |
+| signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | the project's tests, with cases/ and faults/ (planted-fault patches) |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the layout plot |
