@@ -303,8 +303,8 @@ C {lab_pin.sym} 1520 2030 0 1 {name=p1055 lab=LIM}
 C {lab_pin.sym} 1480 2000 0 0 {name=p1056 lab=K}
 C {lab_pin.sym} 1520 1970 0 1 {name=p1057 lab=VIN}
 C {lab_pin.sym} 1520 2000 0 1 {name=p1058 lab=VIN}
-T {about 20 nA pull-up, at 4 nA HN stayed near 1 V at VIN 3.3 V and held the ramp} 60 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MHP l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4 nA pull-up} 60 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MHP l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2280 0 1 {name=p1059 lab=HN}
 C {lab_pin.sym} -20 2250 0 0 {name=p1060 lab=VGP}
 C {lab_pin.sym} 20 2220 0 1 {name=p1061 lab=VIN}
