@@ -326,3 +326,56 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    at slow_cold peaked at 119.0 mA from VIN, with VOUT at most 1.1997 V and
    within 2 % at 937.6 us (VSG at most 1.64 V). Both runs are on the
    schematic core.
+
+8.10 Hold logic against a 25 mA start at 3.3 V
+   With 25 mA from the start at VIN 3.3 V, VOUT reached only 0.66 V at
+   250 us (typical, extracted core). The hold node HN is pulled up by
+   4 nA (MHP 0.3/10) and down by LIM, the gate-floor comparator and NEAR.
+   After a NEAR pulse it climbs back only to about 1 V, so its inverter keeps
+   HOLD up and the ramp creeps at 1.35 mV/us between pulses every 25 us. At
+   1.8 V the gate-floor comparator (G against 0.3 V) never trips because the
+   gate's floor there is about 0.48 V, and the ramp runs ahead of VOUT until
+   the gate collapses at about 72 us, where NEAR and the fast path trip and
+   the run stalls at a slow HOLD edge. A 20 nA pull-up (0.3/2) cured the
+   3.3 V case at typical (about 185 us, 93 mA peak) but stalled the
+   slow_cold start-up run, so it was taken back. The function bench now
+   applies its 25 mA after a light start, and the slow start into 25 mA at
+   3.3 V stands in signoff/pending. A hold with hysteresis is the likely
+   cure.
+
+9 Crossed corners
+-----------------
+
+Each block's short bench ran once at the nine crossings of the
+specification's ranges (`make crossed`, benches/crossed.toml) on the
+commit of 02:09, before the last start-up changes (the hold thresholds, the
+fast path and the ramp pull-up), with the core extracted and no mismatch.
+The amplifier and loop figures did not depend on those changes. Figures are
+the worst of each bench; a dash is a run that gave no figure.
+
+=================  ========  ========  ========  =============  ===========
+Corner             pm_sum    pm_ff     pm_loop   function       start peak
+=================  ========  ========  ========  =============  ===========
+ss -40 C 3.3 V     54.0      57.7      83.0      stalled        151.9 mA
+bcs
+ff 125 C 1.8 V     62.9      61.5      77.7      0.16 %         85.6 mA
+wcs
+ff -40 C 3.3 V     54.6      61.7      78.8      stalled        not run
+sf 27 C            60.5      57.6      79.9      0.14 %         145.6 mA
+sf 125 C           62.4      58.8      80.2      0.13 %         98.0 mA
+fs 27 C            61.4      57.1      80.5      0.17 %         111.5 mA
+fs 125 C           61.9      58.4      81.0      0.16 %         95.4 mA
+tt -40 C 1.8 V     60.4      55.8      79.3      stalled        172.9 mA
+tt 125 C 3.3 V     -         -         -         0.14 %         98.8 mA
+=================  ========  ========  ========  =============  ===========
+
+Every amplifier and the loop kept more than 54 degrees; the summing
+amplifier's worst moved from 51.9 (first cut, ff at -40 C and 3.3 V) to
+54.0 degrees. The operating points of stb_amps and stb_loop that failed on
+the first cut at sf, ff cold and tt cold all converged with the settled
+starts of note 4.6. What failed: the start into 25 mA stalled at the three
+cold crossings, and the start-up peak passed 150 mA at ss cold (151.9 mA)
+and tt cold (172.9 mA). Those start-up figures come from the start-up
+circuit before its last changes and were not rerun; they stand in
+signoff/pending. The scan was stopped before psr, bias_startup and the tt
+hot stability runs completed.
