@@ -5,12 +5,13 @@
 #
 # Newton reaches this regulator's operating point only from close by, and a
 # hint written for the schematic names nets that the extracted core renames.
-# So the circuit of benches/BENCH.spice is first settled by a pseudo-transient
-# at each load of the comma-separated LOADS, with the PARAM=VALUE overrides
-# (a loop-breaking fixture made small, say). Every node voltage it reaches
-# becomes a .nodeset of the deck itself, picked by the parameter load, and
-# the deck then runs as written. Run by signoff as a command bench, with
-# $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
+# So the circuit of benches/BENCH.spice, with the PARAM=VALUE overrides (a
+# loop-breaking fixture made small, say), is first settled by a
+# pseudo-transient at 0.1 mA and carried by a transient to each heavier load
+# of the comma-separated LOADS, given in rising order. Every node voltage it
+# reaches becomes a .nodeset of the deck itself, picked by the parameter
+# load, and the deck then runs as written. Run by signoff as a command bench,
+# with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -45,7 +46,7 @@ proc run::write_file {path text} {
 }
 
 # The deck's circuit and control lines, without its title and .end. The
-# regulator's cells come from signoff's netlist, so nothing may include them.
+# regulator's cells come from signoff's netlist, which the decks never include.
 proc run::split_deck {path} {
     variable ::root
     set circuit {}
