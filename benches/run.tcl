@@ -238,6 +238,12 @@ proc run::bench {bench loads overrides} {
             lappend steps $load
         }
     }
+    # The soft-start ramp climbs on to VIN at about 6 mV/us after the start,
+    # and a Newton start from a ramp still short of VIN can fall into a
+    # false state with VOUT below zero, so the settling time grows with VIN.
+    set supply [spice_number [environment SIGNOFF_VDD]]
+    set settle_for [format %.6gu [expr {1e6 * ([spice_number $settle_time] + max(0.0, $supply - 1.8) * 400e-6)}]]
+
     set settle $head$circuit\n
     if {[llength $overrides] > 0} {
         append settle ".param [join $overrides { }]\n"
@@ -255,7 +261,7 @@ proc run::bench {bench loads overrides} {
         append settle "isettle vout 0 pwl($wave)\n"
     }
     append settle ".control\nalterparam load = $light_load\nreset\n"
-    append settle "optran 0 0 0 200n $settle_time $ramp_time\n"
+    append settle "optran 0 0 0 200n $settle_for $ramp_time\n"
     if {[llength $steps] == 0} {
         append settle "op\nwrnodev settle.ic\n"
     } else {
