@@ -11,7 +11,7 @@ Ortrip design review
 The plan was broken by reading it against the specification, working concrete
 cases through it at the worst corner. Each fault below names the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
-it. Figures are from `signoff run signoff/ortrip.toml` on @COMMIT@, with the
+it. Figures are from `signoff run signoff/ortrip.toml` on the runs that the README names (A, the psr and function runs of a CI run on a clean clone, and B, single benches at the four corners without mismatch), with the
 summing and feed-forward amplifiers extracted from the drawn core, unless the
 entry says otherwise. Cases R1 and R2 come from a second reading of the plan
 with the specification, made without simulation. DR10 to DR19 come from a
@@ -42,7 +42,7 @@ run is not built yet and the item stands in signoff/pending.
        with Cff1 at 0.64 pF now, which centres the 1 MHz gate phase within
        1 degree. The lead stays, because without it PSR at 1 MHz falls by 13
        to 25 dB (design notes 6.1).
-     - stb_amps at every corner (pm_ff_amp, @DR1@). make review-ff-lead
+     - stb_amps at every corner (pm_ff_amp, 57.4 degrees at typical and 59.3 at fast_hot, run B). make review-ff-lead
        runs stb_amps on the schematic with and without the lead: summing
        margins 64.8/64.7, 66.5/66.3, 67.6/67.4 and 61.3/61.3 degrees and
        feed-forward margins 78.7/80.4, 78.8/80.9, 80.8/82.8 and 83.4/86.1
@@ -70,7 +70,7 @@ run is not built yet and the item stands in signoff/pending.
      - The error amplifier's design-time block bench, loop open: the
        differential ripple at the gates, (V(FB) - V(VREFG)) / V(VIN), is -93
        to -105 dB over the four corners. psr prints the same figure in the
-       closed loop (ea_input_coupling_db, @DR3@), where it carries the
+       closed loop (ea_input_coupling_db, -80.9 to -72.2 dB over the 32 runs of A), where it carries the
        loop's own error. make review-coupling gives the sensitivity (DR13).
    * - DR4
      - At fast_hot the Rs network holds the pass gate low before the bias is
@@ -78,7 +78,7 @@ run is not built yet and the item stands in signoff/pending.
      - serious
      - A keeper holds G at VIN until the bias is up; the current limit and
        the held ramp of DR10 bound the start after it.
-     - startup at both supplies at every corner (@DR4@). The design-time
+     - startup at both supplies at every corner (141.7 us worst, slow_hot, and VOUT at most 1.2012 V, run B). The design-time
        run with the summing amplifier's output current at 0.6 at fast_hot
        settled in 96.8 us with a 99.5 mA peak and VOUT at most 1.2013 V.
    * - DR5
@@ -115,7 +115,7 @@ run is not built yet and the item stands in signoff/pending.
      - minor
      - Operating points come from a settling pseudo-transient (DR11), and
        faults aim at short benches (iq, bias_startup, stb_amps).
-     - @DR9@
+     - No whole CI run finished in this session: run A was stopped after 26 minutes with psr and function done, because the regulation runs at VIN 3.3 V hung (mended since by a longer settling time at 3.3 V). Each settling run costs about 30 s (1 ms at 3.3 V), and regulation has 128 runs, so one pass is likely to miss the 30-minute aim on eight cores.
    * - R1
      - Nothing puts the extracted core into the regulator, so PSR could pass
        on the schematic core and ship below 50 dB.
@@ -123,7 +123,7 @@ run is not built yet and the item stands in signoff/pending.
      - The core's cell in signoff/ortrip.toml carries its layout, so every
        bench, psr with its eight mismatch samples included, simulates the
        freshly extracted core, and a missing layout fails every row.
-     - psr_1mhz on the extracted core with mismatch (@R1@).
+     - psr_1mhz on the extracted core with mismatch (69.9 dB worst over the 32 runs of A, slow_cold sample 6).
    * - R2
      - Error figures with only an upper limit pass any large negative error:
        VOUT at 0 V would read -100 % and pass function.
@@ -146,7 +146,7 @@ run is not built yet and the item stands in signoff/pending.
      - startup at both ends of VIN at every corner, a 1 us ramp, a 25 mA
        start with a dip to 1.0 V and a shorted VOUT; rows start_input_peak,
        start_vout_peak, load_start, current_limit, short_input_peak and
-       limit_ringing. @DR10@
+       limit_ringing. Run B: the start peaks at 147.7 mA (slow_cold), the dip recovery at 118.5 mA, VOUT at most 1.2012 V; the shorted VOUT settles at 79.1 to 96.2 mA at 3.3 V. The start into 25 mA at 3.3 V is slow and the slow_cold short rings (signoff/pending).
    * - DR11
      - 27 start hints named nets inside the core, which extraction renames,
        and the first hint set missed at crossed corners, where the failed
@@ -157,7 +157,7 @@ run is not built yet and the item stands in signoff/pending.
        from the node voltages reached; any fallback message fails the run.
        No deck names a net inside the core.
      - Every operating-point bench on the extracted core at every corner
-       (@DR11@) and at the nine crossed corners (design notes, section 8);
+       (every psr and regulation run of A at VIN 1.8 V, and every run of B) and at the nine crossed corners (design notes, section 8);
        tests/run.test.
    * - DR12
      - With the bias start-up broken the regulator stays at 5 uV and iq still
@@ -199,23 +199,23 @@ run is not built yet and the item stands in signoff/pending.
      - The lead became Rz = Rff1 with 0.64 pF, which halves its
        high-frequency boost. Two more attempts were worse (design notes 6.1).
        With the input held still slow_cold reaches only 40.1 dB.
-     - psr prints psr_10mhz_db (stretch row, @DR15@) and psr_ac prints the
+     - psr prints psr_10mhz_db (stretch row, 31.7 to 36.2 dB over the 32 runs of A) and psr_ac prints the
        .ac PSR at 1 and 10 MHz with the feed-forward input working and held
-       still at every corner (@DR15AC@).
+       still at every corner (figures of the design-time runs in design notes 6.1; psr_ac has no row, so a sign-off run does not run it).
    * - DR16
      - A ramp reset on dropout restarts from 0 V, so VOUT falls to about
        0.66 V after a dip at 25 mA.
      - serious
      - The ramp is reset only by the VIN monitor and is preset to FB while
        it is reset, so it restarts from the present VOUT.
-     - startup: the 25 mA start with a dip to 1.0 V for 40 us (@DR16@).
+     - startup: the 25 mA start with a dip to 1.0 V for 40 us (recovery within 2 % in 19.4 to 36.4 us, VOUT at most 1.1984 V after it, run B).
    * - DR17
      - At slow_cold, 1.8 V and 25 mA the gate can sit at its floor near full
        charge, which a dropout re-arm would take for dropout, over and over.
      - serious
      - The ramp holds while NEAR (0.9 I_LIM) is up or the gate is below
        0.3 V, and resets only on the VIN monitor.
-     - startup (load_start at every corner, @DR17@) and a 1 ms VIN ramp at
+     - startup (load_start at every corner, 168.6 us worst, slow_hot, run B) and a 1 ms VIN ramp at
        slow_cold (design-time, 119 mA peak, VOUT within 2 % at 937.6 us).
    * - DR18
      - A reference from the beta multiplier spreads about 2:1, so the limit
@@ -224,7 +224,7 @@ run is not built yet and the item stands in signoff/pending.
      - 2 uA from VREF across 300 kOhm of rppd through a follower sets the
        limit and charges the ramp.
      - startup: current_limit at VIN 3.3 V and current_limit_low_vin at
-       1.8 V at every corner (@DR18@).
+       1.8 V at every corner (79.1 to 96.2 mA at 3.3 V and at most 82.1 mA at 1.8 V, run B).
    * - DR19
      - A clamp fighting the summing amplifier's railed sink either crosses
        near 350 MHz or lets the pass run about 0.5 A past the limit.
@@ -233,6 +233,6 @@ run is not built yet and the item stands in signoff/pending.
        MLIM (2/2), so its loop uses the summing amplifier's Miller
        capacitor, damped by 50 kOhm and 4 pF on LIM.
      - startup: the shorted runs at both supplies, limit_ringing (fall below
-       the settled current after the peak, @DR19@). The run with the summing
+       the settled current after the peak, 0.007 to 3.8 % at three corners, but 68.2 % at slow_cold, run B, which stands in signoff/pending). The run with the summing
        amplifier's output current at 0.6 (design-time, fast_hot) started in
        96.8 us with a 99.5 mA peak, so the limit covers DR4.
