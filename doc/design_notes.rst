@@ -379,3 +379,13 @@ and tt cold (172.9 mA). Those start-up figures come from the start-up
 circuit before its last changes and were not rerun; they stand in
 signoff/pending. The scan was stopped before psr, bias_startup and the tt
 hot stability runs completed.
+
+10 Open at the end of this work
+-------------------------------
+
+10.1 Shorted output rings at slow_cold
+   The four-corner start-up runs on the final circuit (no mismatch) give a
+   fall of 68.2 % below the settled short current after its peak at
+   slow_cold, against 1.8 % before the last changes to the hold thresholds,
+   the fast path and the VIN monitor pair. The other corners read 0.007 to
+   3.8 %. The cause is not traced yet; the row stands in signoff/pending.
