@@ -71,7 +71,7 @@ present layout; 915 fF of extracted wiring before its last resizing).
 | regulation (3 sigma) | -2 to 2 % | not completed (C) | regulation; 21 of 128 runs in (A), -0.63 to 0.25 % a sample at typical 1.8 V, and -0.41 % 3 sigma of 2 samples at typical 3.3 V (B) |
 | load_step | at most 30 mV | 5.93 mV | load_step, fast_hot (B) |
 | iq | at most 500 uA | 307.7 uA | iq, typical (B) |
-| pm_loop | at least 45 deg | 80.2 deg at typical (stb_loop of 01:35, before the last start-up changes); four-corner run of B not finished | stb_loop (B) |
+| pm_loop | at least 45 deg | 76.4 deg | stb_loop, slow_cold (B) |
 | pm_sum_amp | at least 45 deg | 56.5 deg | stb_amps, fast_hot (B); 60.8 deg at typical |
 | pm_ff_amp | at least 45 deg | 57.4 deg | stb_amps, typical (B); 59.3 deg at fast_hot |
 | startup | at most 200 us | 141.7 us | startup, slow_hot (B) |
