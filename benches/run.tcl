@@ -100,6 +100,12 @@ proc run::ngspice {folder deck} {
     check_log [file join $folder $log]
 }
 
+# A node inside one of the kit's subcircuits (a resistor's thermal node, a
+# capacitor's inner plate), which upsets Newton when held.
+proc run::kit_inner {node} {
+    return [regexp {\.(dt|[0-9]+)$} $node]
+}
+
 # A SPICE number with its scale suffix (25m, 0.1m) as a plain number.
 proc run::spice_number {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -122,9 +128,7 @@ proc run::read_nodes {path} {
                 || ![string is double -strict $value]} {
             error "$path: not a node voltage: $line"
         }
-        # the kit's own subcircuit nodes (a resistor's thermal node, a
-        # capacitor's inner plate) upset Newton when held, so they are left free
-        if {[regexp {\.(dt|[0-9]+)$} $node]} continue
+        if {[kit_inner $node]} continue
         dict set nodes $node $value
     }
     if {[dict size $nodes] < 10} {
@@ -158,7 +162,7 @@ proc run::raw_point {path scale value} {
         if {abs([lindex $point 0] - $value) > 1e-6 * abs($value)} continue
         set result {}
         foreach name $names number $point {
-            if {[regexp {^v\(([^)#]+)\)$} $name -> node] && ![regexp {\.(dt|[0-9]+)$} $node]
+            if {[regexp {^v\(([^)#]+)\)$} $name -> node] && ![kit_inner $node]
                     && ![string match n.* $node]} {
                 dict set result $node $number
             }
