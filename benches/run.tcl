@@ -19,6 +19,7 @@ source [file join $here post.tcl]
 
 namespace eval run {
     variable settle_time 400u
+    variable settle_step 1u
     variable ramp_time   10u
     variable light_load  0.1m
     variable hold_time   200u
@@ -220,6 +221,7 @@ proc run::nodesets {loads settled} {
 
 proc run::bench {bench loads overrides} {
     variable settle_time
+    variable settle_step
     variable ramp_time
     variable light_load
     variable hold_time
@@ -265,7 +267,7 @@ proc run::bench {bench loads overrides} {
         append settle "isettle vout 0 pwl($wave)\n"
     }
     append settle ".control\nalterparam load = $light_load\nreset\n"
-    append settle "optran 0 0 0 200n $settle_for $ramp_time\n"
+    append settle "optran 0 0 0 $settle_step $settle_for $ramp_time\n"
     if {[llength $steps] == 0} {
         append settle "op\nwrnodev settle.ic\n"
     } else {

@@ -271,7 +271,7 @@ T {1/80 of MPR, 25 nA} 960 1920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2000 0 0 {name=MPC l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2030 0 1 {name=p1035 lab=RC}
 C {lab_pin.sym} 880 2000 0 0 {name=p1036 lab=RD}
-C {lab_pin.sym} 920 1970 0 1 {name=p1037 lab=VIN}
+C {lab_pin.sym} 920 1970 0 1 {name=p1037 lab=NPC}
 C {lab_pin.sym} 920 2000 0 1 {name=p1038 lab=VIN}
 T {off while HOLD is high} 1260 1920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2000 0 0 {name=MSW l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -333,12 +333,6 @@ C {lab_pin.sym} 1180 2250 0 0 {name=p1076 lab=GF}
 C {lab_pin.sym} 1220 2280 0 1 {name=p1077 lab=VSS}
 C {lab_pin.sym} 1220 2250 0 1 {name=p1078 lab=VSS}
 T {HOLD inverter} 1560 2170 0 0 0.2 0.2 {}
-T {pass current above 0.9 I_LIM} 1560 2420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2500 0 0 {name=MH3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 2470 0 1 {name=p1079 lab=HN}
-C {lab_pin.sym} 1480 2500 0 0 {name=p1080 lab=NEAR}
-C {lab_pin.sym} 1520 2530 0 1 {name=p1081 lab=VSS}
-C {lab_pin.sym} 1520 2500 0 1 {name=p1082 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2250 0 0 {name=MI1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2280 0 1 {name=p1083 lab=HOLD}
 C {lab_pin.sym} 1480 2250 0 0 {name=p1084 lab=HN}
@@ -441,3 +435,13 @@ C {lab_pin.sym} 1220 2970 0 1 {name=p1153 lab=RAMP}
 C {lab_pin.sym} 1180 3000 0 0 {name=p1154 lab=UV}
 C {lab_pin.sym} 1220 3030 0 1 {name=p1155 lab=FB}
 C {lab_pin.sym} 1220 3000 0 1 {name=p1156 lab=VSS}
+T {throttles the ramp charge as NEAR rises, so a start at the limit runs near 0.7 I_LIM with no hold} 1860 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2000 0 0 {name=MPN l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2030 0 1 {name=p1201 lab=NPC}
+C {lab_pin.sym} 1780 2000 0 0 {name=p1202 lab=NEAR}
+C {lab_pin.sym} 1820 1970 0 1 {name=p1203 lab=VIN}
+C {lab_pin.sym} 1820 2000 0 1 {name=p1204 lab=VIN}
+T {0.6 pF to VIN, keeps the throttle well below the loop's crossover} 1860 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 2250 0 0 {name=CN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 2220 0 0 {name=p1205 lab=NEAR}
+C {lab_pin.sym} 1800 2280 0 0 {name=p1206 lab=VIN}

@@ -83,25 +83,25 @@ C {lab_pin.sym} 20 780 0 1 {name=p201 lab=NEAR}
 C {lab_pin.sym} -20 750 0 0 {name=p202 lab=P}
 C {lab_pin.sym} 20 720 0 1 {name=p203 lab=VIN}
 C {lab_pin.sym} 20 750 0 1 {name=p204 lab=VIN}
-T {0.9 x MREF, NEAR rises at 0.9 I_LIM and holds the ramp} 360 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MREF2 l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.7 x MREF, NEAR rises at 0.7 I_LIM and throttles the ramp} 360 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MREF2 l=2u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 720 0 1 {name=p205 lab=NEAR}
 C {lab_pin.sym} 280 750 0 0 {name=p206 lab=ILIM}
 C {lab_pin.sym} 320 780 0 1 {name=p207 lab=VSS}
 C {lab_pin.sym} 320 750 0 1 {name=p208 lab=VSS}
-T {fast path, copy of MPD, sense current / 10} 60 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPS3 l=2u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fast path, 2.5 x MPS; a 10 x copy rang the limit at slow_cold} 60 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPS3 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=p301 lab=Q}
 C {lab_pin.sym} -20 1000 0 0 {name=p302 lab=P}
 C {lab_pin.sym} 20 970 0 1 {name=p303 lab=VIN}
 C {lab_pin.sym} 20 1000 0 1 {name=p304 lab=VIN}
-T {12.5 x MREF, Q rises above 1.25 I_LIM} 360 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MREF3 l=2u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3.125 x MREF, Q rises above 1.25 I_LIM} 360 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MREF3 l=2u w=6.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=p305 lab=Q}
 C {lab_pin.sym} 280 1000 0 0 {name=p306 lab=ILIM}
 C {lab_pin.sym} 320 1030 0 1 {name=p307 lab=VSS}
 C {lab_pin.sym} 320 1000 0 1 {name=p308 lab=VSS}
-T {one way into LIM, so a surge charges CS in about 0.3 us} 660 920 0 0 0.2 0.2 {}
+T {one way into LIM, only above 1.25 I_LIM} 660 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MQ l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=p309 lab=Q}
 C {lab_pin.sym} 580 1000 0 0 {name=p310 lab=Q}
