@@ -69,7 +69,7 @@ CROSSED := ss_cold_bcs_3v3,ff_hot_wcs_1v8,ff_cold_3v3,sf_room,sf_hot,fs_room,fs_
 .PHONY: crossed
 crossed: netlist
 	signoff sim benches/crossed.toml function bias_startup startup stb_amps stb_loop psr \
-	    --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
+	    --corner $(CROSSED) --samples 0 -j 5 --out build/crossed
 	@cat build/crossed/spec/table.md
 
 # ----------------------------------------------------------------------------

@@ -265,8 +265,9 @@ proc post::stb_amps {folder} {
     measure::figure pm_min_deg [measure::lowest $lowest]
 }
 
-# Start-up records: the 10 us starts at both ends of VIN, the 1 us ramp and
-# the 25 mA start with its dip, each as time, VOUT, VIN current, VSG and VSD.
+# Start-up records: the 10 us starts at both ends of VIN, the 1 us ramp, the
+# 25 mA start with its dip at 1.8 V and the 25 mA start at 3.3 V, each as
+# time, VOUT, VIN current, VSG and VSD.
 proc post::startup {folder} {
     variable target
     set band [expr {0.02 * $target}]
@@ -304,14 +305,25 @@ proc post::startup {folder} {
         error "VIN never returns from its dip"
     }
     lassign [window $times $vout 0 $dip] start_times start_vout
-    set settle [measure::settle_time $start_times $start_vout $target $band]
-    measure::figure load_settle_us [expr {$settle * 1e6}]
+    set load_low [measure::settle_time $start_times $start_vout $target $band]
+    measure::figure load_low_settle_us [expr {$load_low * 1e6}]
     lassign [window $times $vout $back inf] recovery_times recovery_vout
     set recovery [measure::settle_time $recovery_times $recovery_vout $target $band]
     measure::figure recovery_settle_us [expr {($recovery - $back) * 1e6}]
     lassign [window $times [dict get $table input_ma] $back inf] unused recovery_input
     measure::figure recovery_input_peak_ma [highest $recovery_input]
     measure::figure recovery_vout_peak_v [highest $recovery_vout]
+    lappend inputs [highest [dict get $table input_ma]]
+    lappend outputs [highest $vout]
+    lappend vsgs [highest [dict get $table vsg]]
+    lappend vsds [highest [dict get $table vsd]]
+
+    # the 25 mA start at 3.3 V; the slower of the two 25 mA starts is judged
+    set table [measure::read_table [file join $folder load_high.dat] $columns]
+    set vout [dict get $table v(vout)]
+    set load_high [measure::settle_time [dict get $table time] $vout $target $band]
+    measure::figure load_high_settle_us [expr {$load_high * 1e6}]
+    measure::figure load_settle_us [expr {max($load_low, $load_high) * 1e6}]
     lappend inputs [highest [dict get $table input_ma]]
     lappend outputs [highest $vout]
     lappend vsgs [highest [dict get $table vsg]]

@@ -19,7 +19,7 @@ source [file join $here post.tcl]
 
 namespace eval run {
     variable settle_time 400u
-    variable settle_step 1u
+    variable settle_step 200n
     variable ramp_time   10u
     variable light_load  0.1m
     variable hold_time   200u

@@ -80,6 +80,17 @@ let vsd = v(vin) - v(vout)
 wrdata load_dip.dat v(vout) input_ma vsg vsd v(vin)
 destroy all
 
+* start at 25 mA at 3.3 V
+alterparam vhigh = 3.3
+alterparam dip = 1
+reset
+tran 50n 250u
+let input_ma = -1e3 * i(vsupply)
+let vsg = v(vin) - v(xdut.g)
+let vsd = v(vin) - v(vout)
+wrdata load_high.dat v(vout) input_ma vsg vsd
+destroy all
+
 * shorted VOUT at both ends of VIN
 alterparam load = 0.1m
 alterparam dip = 1

@@ -145,8 +145,10 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    with a warning only. At crossed corners (sf, ff at -40 C and 3.3 V, tt at
    -40 C) the first hint set missed, and the failed attempt's error lines
    voided stb_amps and stb_loop although the circuit regulated. The hints are
-   gone. benches/run.tcl settles each deck's own circuit by a 600 us
-   pseudo-transient at 0.1 mA (400 us in steps of at most 200 ns, the supplies ramped over 10 us), steps an
+   gone. benches/run.tcl settles each deck's own circuit by a
+   pseudo-transient at 0.1 mA (400 us at VIN 1.8 V and 400 us more for each
+   volt above it, so that the soft-start ramp reaches VIN; a 200 ns step, the
+   supplies ramped over 10 us), steps an
    extra sink at VOUT up to each heavier load in a transient with 200 us
    holds, and writes every node voltage it reaches as a .nodeset of the deck,
    picked by the parameter load. Newton then converges on its first attempt,
@@ -155,7 +157,10 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    ideal load. Nodes of the kit's own subcircuits (a resistor's thermal node,
    a capacitor's inner plate) are left free, since holding them made the
    matrix singular. At typical the scheme gave the same margins as the hints
-   to the last digit (stb_amps, 61.14 and 68.36 degrees).
+   to the last digit (stb_amps, 61.14 and 68.36 degrees). A 1 us step made
+   the settling run 1.75 times faster, but 4 of the 16 regulation samples at
+   slow_cold, VIN 3.3 V, then stopped with a timestep too small at the VIN
+   trace, and all four settled with the 200 ns step.
 
 4.7 Supply rejection lost to the VIN monitor
    With the current limit and its VIN monitor in the bias, PSR at 1 MHz fell
@@ -299,8 +304,9 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
 
 8.4 Surges through the limit's dead zone
    LIM idles at 0 V and must climb to MLIM's threshold before it acts, so a
-   short drew 213 mA. NEAR (0.9 I_LIM) holds the ramp early, and a fast path
-   charges LIM one way above 1.25 I_LIM.
+   short drew 213 mA. NEAR (then 0.9 I_LIM) holds the ramp early, and a fast
+   path charges LIM one way above 1.25 I_LIM. Notes 8.11 and 8.12 changed
+   both.
 
 8.5 Ringing at slow_cold
    With the summing amplifier railed the limit loop becomes type 2 through
@@ -322,10 +328,13 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
 8.9 Design-time start-up runs
    With the summing amplifier's output current scaled to 0.6 at fast_hot,
    the start settled in 96.8 us with a 99.5 mA peak, VOUT at most 1.2013 V
-   and a 96.7 mA limit, so the limit covers the case of DR4. A 1 ms VIN ramp
-   at slow_cold peaked at 119.0 mA from VIN, with VOUT at most 1.1997 V and
-   within 2 % at 937.6 us (VSG at most 1.64 V). Both runs are on the
-   schematic core.
+   and a 96.7 mA limit, so the limit covers the case of DR4 (schematic core). A
+   1 ms VIN ramp at slow_cold, rerun on the circuit of notes 8.11 and 8.12
+   with the extracted core, peaked at 120.7 mA from VIN with VOUT at most
+   1.1997 V and within 2 % from 939.7 us (VSG at most 1.655 V) on a ramp to
+   1.8 V; on a ramp to 3.3 V it peaked at 143.2 mA at 534.7 us, as VIN
+   passed about 1.77 V, with VOUT at most 1.1997 V and within 2 % from
+   557.3 us.
 
 8.10 Hold logic against a 25 mA start at 3.3 V
    With 25 mA from the start at VIN 3.3 V, VOUT reached only 0.66 V at
@@ -341,7 +350,49 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    slow_cold start-up run, so it was taken back. The function bench now
    applies its 25 mA after a light start, and the slow start into 25 mA at
    3.3 V stands in signoff/pending. A hold with hysteresis is the likely
-   cure.
+   cure. Note 8.12 removed NEAR from the hold instead.
+
+8.11 Shorted output rang at slow_cold
+   With VOUT shorted at VIN 3.3 V, slow_cold, the current peaked at
+   141.0 mA, fell to 26.3 mA within 0.13 us and settled at 82.6 mA, a fall of
+   68.2 %. The fast path, a 10 x copy of MPS against 12.5 x MREF, put about
+   9 uA into the small LIM node above 1.25 I_LIM, a kick of about 0.45 V
+   across RZ, and the gate overshot. On the same run (design-time, extracted
+   core, no mismatch) a 5 x copy still fell 14.7 % and no fast path peaked at
+   142.9 mA with a 1.9 % fall; a 2.5 x copy (MPS3 5/2, MREF3 6.25/2) fell
+   0.0001 % from a 127.5 mA peak, and is kept.
+
+8.12 Hold chatter at the NEAR boundary
+   The settling run of the regulation bench stalled with a timestep too small
+   at the VIN trace at slow_cold, VIN 3.3 V, mismatch sample 3 (CI run of
+   commit 8913a81). A transient of the same start showed HOLD toggling every
+   4 us from 20 us on, the gate swinging between 1.95 and 2.5 V: the inrush
+   set by the ramp (65 mA at slow_cold without mismatch, from the 25 nA of
+   MPC 0.3/6) came within that sample's mismatch of NEAR (75 mA), and every
+   NEAR pulse held the ramp until the 4 nA pull-up brought HN back. The
+   same bang-bang hold made the start into 25 mA at 3.3 V slow (note 8.10).
+   A slower ramp (MPC 0.6/16) cured the sample and the 25 mA start, but
+   the start at slow_hot took 197.5 us and the 25 mA start at 1.8 V 212.9 us;
+   0.6/12 and 0.6/10 still chattered at typical and stalled the slow_cold
+   start-up run. NEAR now leaves the hold logic and throttles the ramp's
+   charge instead: MPN (1/1) in series with MPC turns off as NEAR rises, and
+   0.6 pF from NEAR to VIN keeps that loop well below the regulation loop's
+   crossover. A start that asks for more than NEAR's current runs at about
+   that current with no hold, and the ramp's rate stays as it was. NEAR moved
+   from 0.9 to 0.7 I_LIM (MREF2 1.4/2), which took the slow_cold start-up
+   peak from 150.7 to 148.1 mA (0.8 I_LIM gave 150.7 mA). Sample 3 then
+   settles at slow_cold, 3.3 V, and the 25 mA start at 3.3 V settles in
+   122 us at typical and 133 us at slow_cold with two HOLD edges
+   (design-time runs of the start-up deck with its load at 25 mA).
+
+8.13 Gate collapse at VIN 1.8 V
+   At VIN 1.8 V, slow_cold, the start draws about 62 mA with the gate near
+   0.44 V and the error amplifier's output at its floor, since the ramp runs
+   slightly ahead of FB. Near VOUT = 0.69 V the gate falls to 0.07 V within
+   0.5 us and the current jumps to about 148 mA before the gate-floor
+   comparator and the limit pull it back; the start-up peak of 148.1 mA at
+   slow_cold comes from this, 1.9 mA inside its row. Neither NEAR nor the
+   throttle sees it in time, because the 62 mA lies below NEAR. Not changed.
 
 9 Crossed corners
 -----------------

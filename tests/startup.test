@@ -105,6 +105,7 @@ proc startup_folder {name low high} {
     start_record [file join $folder start_high.dat] {*}$high
     start_record [file join $folder fast_ramp.dat] 90e-6 130.0 1.5 3.3
     load_dip_record [file join $folder load_dip.dat]
+    start_record [file join $folder load_high.dat] 130e-6 95.0 1.6 3.3
     short_record [file join $folder short_low.dat] 90.0 70.0 0.0
     short_record [file join $folder short_high.dat] 120.0 95.0 0.0
     return $folder
@@ -125,14 +126,16 @@ test startup-known {settle, peaks and limit of a known set of records} -body {
          [near [dict get $figures vout_peak_v] 1.21 1e-6] \
          [near [dict get $figures pass_vsg_peak_v] 2.0 1e-6] \
          [near [dict get $figures pass_vsd_peak_v] 3.3 1e-6] \
-         [near [dict get $figures load_settle_us] 117.6 0.01] \
+         [near [dict get $figures load_low_settle_us] 117.6 0.01] \
+         [near [dict get $figures load_high_settle_us] 127.4 0.01] \
+         [near [dict get $figures load_settle_us] 127.4 0.01] \
          [near [dict get $figures recovery_input_peak_ma] 110.0 1e-6] \
          [near [dict get $figures recovery_vout_peak_v] 1.21 1e-6] \
          [near [dict get $figures limit_ma] 95.0 0.01] \
          [near [dict get $figures limit_low_ma] 70.0 0.01] \
          [near [dict get $figures short_peak_ma] 120.0 1e-6] \
          [near [dict get $figures short_undershoot_pct] 0.0 1e-6]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test startup-order {the same starts on the other supplies give the same worst} -body {
     set folder [startup_folder startup_order {60e-6 120.0 2.0 3.3} {100e-6 80.0 1.3 1.8}]
@@ -141,6 +144,13 @@ test startup-order {the same starts on the other supplies give the same worst} -
          [near [dict get $figures pass_vsg_peak_v] 2.0 1e-6] \
          [near [dict get $figures pass_vsd_peak_v] 3.3 1e-6]
 } -result {1 1 1}
+
+test startup-load-slower {the slower 25 mA start is judged, on either supply} -body {
+    set folder [startup_folder startup_load {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
+    start_record [file join $folder load_high.dat] 80e-6 95.0 1.6 3.3
+    # the 1.8 V start with its dip reaches the band at 117.6 us
+    near [dict get [figures startup $folder] load_settle_us] 117.6 0.01
+} -result 1
 
 test startup-recovery-time {the recovery is timed from VIN's return, not from zero} -body {
     set folder [startup_folder startup_recovery {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
@@ -188,6 +198,12 @@ test startup-no-dip {a dip record whose VIN never falls fails} -body {
 test startup-missing {a missing short record fails} -body {
     set folder [startup_folder startup_missing {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
     file delete [file join $folder short_low.dat]
+    figures startup $folder
+} -returnCodes error -match glob -result {*missing*}
+
+test startup-load-missing {a missing 25 mA start at 3.3 V fails} -body {
+    set folder [startup_folder startup_load_missing {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
+    file delete [file join $folder load_high.dat]
     figures startup $folder
 } -returnCodes error -match glob -result {*missing*}
 
