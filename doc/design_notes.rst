@@ -398,45 +398,57 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
 -----------------
 
 Each block's short bench ran once at the nine crossings of the
-specification's ranges (`make crossed`, benches/crossed.toml) on the
-commit of 02:09, before the last start-up changes (the hold thresholds, the
-fast path and the ramp pull-up), with the core extracted and no mismatch.
-The amplifier and loop figures did not depend on those changes. Figures are
-the worst of each bench; a dash is a run that gave no figure.
+specification's ranges (`make crossed`, benches/crossed.toml) with the core
+extracted and no mismatch, on the circuit of commit d141d6f (the throttle of
+note 8.12 and the fast path of note 8.11). The command benches (stb_amps,
+stb_loop, psr) of that scan settled with the 1 us step of note 4.6, and
+stb_amps at sf 125 C stopped in its settling run; it was rerun alone with
+the 200 ns step. The startup bench was rerun at all nine crossings with its
+25 mA start at 3.3 V (commit 87e400f, same circuit). Figures are the worst
+of each bench; "ring" is the fall of the shorted current below its settled
+value (row limit_ringing, at most 5 %), "peak" the start-up peak VIN current
+(row start_input_peak, at most 150 mA) and "25 mA" the slower of the two
+starts into 25 mA (row load_start, at most 200 us).
 
-=================  ========  ========  ========  =============  ===========
-Corner             pm_sum    pm_ff     pm_loop   function       start peak
-=================  ========  ========  ========  =============  ===========
-ss -40 C 3.3 V     54.0      57.7      83.0      stalled        151.9 mA
+=================  ======  ======  =======  ========  =======  ========  =======  ======
+Corner             pm_sum  pm_ff   pm_loop  function  psr      peak      25 mA    ring
+=================  ======  ======  =======  ========  =======  ========  =======  ======
+ss -40 C 3.3 V     53.9    57.7    83.0     0.19 %    81.8 dB  155.7 mA  103 us   0.0 %
 bcs
-ff 125 C 1.8 V     62.9      61.5      77.7      0.16 %         85.6 mA
+ff 125 C 1.8 V     62.9    61.5    77.7     0.11 %    75.4 dB  86.0 mA   171 us   0.1 %
 wcs
-ff -40 C 3.3 V     54.6      61.7      78.8      stalled        not run
-sf 27 C            60.5      57.6      79.9      0.14 %         145.6 mA
-sf 125 C           62.4      58.8      80.2      0.13 %         98.0 mA
-fs 27 C            61.4      57.1      80.5      0.17 %         111.5 mA
-fs 125 C           61.9      58.4      81.0      0.16 %         95.4 mA
-tt -40 C 1.8 V     60.4      55.8      79.3      stalled        172.9 mA
-tt 125 C 3.3 V     -         -         -         0.14 %         98.8 mA
-=================  ========  ========  ========  =============  ===========
+ff -40 C 3.3 V     54.5    61.7    78.8     0.14 %    77.9 dB  137.3 mA  123 us   11.4 %
+sf 27 C            60.4    57.6    79.9     0.14 %    78.7 dB  138.8 mA  128 us   0.0 %
+sf 125 C           62.4    58.8    80.2     0.13 %    76.0 dB  113.4 mA  141 us   0.0 %
+fs 27 C            61.3    57.2    80.5     0.17 %    76.4 dB  108.8 mA  130 us   0.0 %
+fs 125 C           61.9    58.4    81.0     0.15 %    72.7 dB  93.8 mA   145 us   0.0 %
+tt -40 C 1.8 V     60.3    55.8    79.3     0.16 %    76.2 dB  146.1 mA  121 us   7.0 %
+tt 125 C 3.3 V     59.0    62.9    80.4     0.14 %    77.6 dB  114.2 mA  139 us   0.0 %
+=================  ======  ======  =======  ========  =======  ========  =======  ======
 
-Every amplifier and the loop kept more than 54 degrees; the summing
-amplifier's worst moved from 51.9 (first cut, ff at -40 C and 3.3 V) to
-54.0 degrees. The operating points of stb_amps and stb_loop that failed on
-the first cut at sf, ff cold and tt cold all converged with the settled
-starts of note 4.6. What failed: the start into 25 mA stalled at the three
-cold crossings, and the start-up peak passed 150 mA at ss cold (151.9 mA)
-and tt cold (172.9 mA). Those start-up figures come from the start-up
-circuit before its last changes and were not rerun; they stand in
-signoff/pending. The scan was stopped before psr, bias_startup and the tt
-hot stability runs completed.
+Every operating point converged and every start completed, the starts into
+25 mA at the cold crossings included, which stalled on the circuit before
+note 8.12. The amplifiers and the loop keep at least 53.9 degrees, PSR at
+1 MHz at least 72.7 dB, the bias start-up 3.8 to 6.6 us with its current at
+8.0 to 13.2 uA. What failed: the start-up peak reached 155.7 mA at ss,
+-40 C, 3.3 V with bcs passives, and the shorted current fell 11.4 % (ff,
+-40 C, 3.3 V) and 7.0 % (tt, -40 C, 1.8 V) below its settled value. The
+peak comes from the gate collapse of note 8.13 and the falls from the fast
+path of note 8.11, both strongest in the cold; they stand in
+signoff/pending as crossed_cold_limit.
 
 10 Open at the end of this work
 -------------------------------
 
-10.1 Shorted output rings at slow_cold
-   The four-corner start-up runs on the final circuit (no mismatch) give a
-   fall of 68.2 % below the settled short current after its peak at
-   slow_cold, against 1.8 % before the last changes to the hold thresholds,
-   the fast path and the VIN monitor pair. The other corners read 0.007 to
-   3.8 %. The cause is not traced yet; the row stands in signoff/pending.
+10.1 Gate collapse at VIN 1.8 V
+   The start-up peak at slow_cold (148.1 mA) and at the ss cold crossing
+   (155.7 mA) comes from the collapse of note 8.13. A likely mechanism, not
+   checked by a run: with the error amplifier's output at its floor, the
+   summing amplifier cannot hold the gate once the feed-forward output's
+   share at SN exceeds VE's, and the gate falls to the rail. A floor
+   on VE below its regulating range, or a throttle that also sees the error
+   amplifier at its floor, is the likely cure. Not built.
+
+10.2 Cold ringing of the limit
+   The 2.5 x fast path of note 8.11 still lets the shorted current fall 11.4
+   and 7.0 % below its settled value at two cold crossings. Not traced.
