@@ -15,7 +15,7 @@ vref    refsrc 0 0.6
 iload   vout 0 {load}
 
 * The settling run that finds the operating point sets step to 0, since
-* its pseudo-transient runs through the same time axis.
+* its transient runs through the same time axis.
 istep   vout 0 pwl(0 0 5u 0 5.01u {step} 55u {step} 55.01u 0)
 
 .control

@@ -52,7 +52,7 @@ proc post::need {record names} {
 }
 
 # Every operating point a deck works from must be the regulated state: a
-# pseudo-transient that stopped early leaves the soft-start low or VOUT off.
+# settling run that stopped early leaves the soft-start low or VOUT off.
 proc post::operating_point {folder bench} {
     variable target
     set path [file join $folder $bench.op]

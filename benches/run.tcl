@@ -6,12 +6,15 @@
 # Newton reaches this regulator's operating point only from close by, and a
 # hint written for the schematic names nets that the extracted core renames.
 # So the circuit of benches/BENCH.spice, with the PARAM=VALUE overrides (a
-# loop-breaking fixture made small, say), is first settled by a
-# pseudo-transient at 0.1 mA and carried by a transient to each heavier load
-# of the comma-separated LOADS, given in rising order. Every node voltage it
-# reaches becomes a .nodeset of the deck itself, picked by the parameter
-# load, and the deck then runs as written. Run by signoff as a command bench,
-# with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
+# loop-breaking fixture made small, say), is first started for real: its
+# supply source, which every deck names vsupply, rises from 0 to 3.3 V in a
+# transient from rest at 0.1 mA and then falls to the corner's VDD, and the
+# same transient steps an extra
+# sink at VOUT to each heavier load of the comma-separated LOADS, given in
+# rising order. Every node voltage it reaches becomes a .nodeset of the deck
+# itself, picked by the parameter load, and the deck then runs as written.
+# Run by signoff as a command bench, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST
+# and $SIGNOFF_DIR set.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -24,6 +27,8 @@ namespace eval run {
     variable light_load  0.1m
     variable hold_time   200u
     variable edge_time   2u
+    variable start_supply 3.3
+    variable lower_time  200u
 }
 
 proc run::environment {name} {
@@ -120,24 +125,6 @@ proc run::spice_number {text} {
     return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
-# Node voltages from `wrnodev`, as a dict of node and value.
-proc run::read_nodes {path} {
-    set nodes {}
-    foreach line [split [read_file $path] \n] {
-        if {[string match {\**} $line] || [string trim $line] eq ""} continue
-        if {![regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> node value]
-                || ![string is double -strict $value]} {
-            error "$path: not a node voltage: $line"
-        }
-        if {[kit_inner $node]} continue
-        dict set nodes $node $value
-    }
-    if {[dict size $nodes] < 10} {
-        error "$path holds only [dict size $nodes] node voltages"
-    }
-    return $nodes
-}
-
 # Node voltages of an ASCII raw file at the point where its scale equals
 # value, the kit's subcircuit nodes left out as in read_nodes.
 proc run::raw_point {path scale value} {
@@ -174,6 +161,25 @@ proc run::raw_point {path scale value} {
         return $result
     }
     error "$path has no point at $scale = $value"
+}
+
+# The deck's circuit with its supply source, vsupply, given the waveform
+# wave in place of its own; a ripple source in series with it stays as the
+# deck sets it (none until the control block asks).
+proc run::ramped_supply {circuit wave} {
+    set lines {}
+    set found 0
+    foreach line [split $circuit \n] {
+        if {[regexp -nocase {^\s*vsupply\s+(\S+)\s+(\S+)\s} "$line " -> plus minus]} {
+            set line "vsupply $plus $minus pwl($wave)"
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "the deck has $found supply sources named vsupply, not one"
+    }
+    return [join $lines \n]
 }
 
 # One .nodeset for every node settled at all loads. With several loads the
@@ -226,6 +232,8 @@ proc run::bench {bench loads overrides} {
     variable light_load
     variable hold_time
     variable edge_time
+    variable start_supply
+    variable lower_time
     variable ::root
     set folder [environment SIGNOFF_DIR]
     lassign [split_deck [file join $root benches $bench.spice]] circuit control
@@ -248,32 +256,40 @@ proc run::bench {bench loads overrides} {
     # and a Newton start from a ramp still short of VIN can fall into a
     # false state with VOUT below zero, so the settling time grows with VIN.
     set supply [spice_number [environment SIGNOFF_VDD]]
-    set settle_for [format %.6gu [expr {1e6 * ([spice_number $settle_time] + max(0.0, $supply - 1.8) * 400e-6)}]]
+    set settle_for [expr {[spice_number $settle_time] + max(0.0, $supply - 1.8) * 400e-6}]
 
-    set settle $head$circuit\n
+    # The run keeps its points from one hold before the settling time, on a
+    # grid of half a hold, so each load's point is a grid point.
+    set hold [spice_number $hold_time]
+    set edge [spice_number $edge_time]
+    set first [expr {$settle_for - $hold}]
+    # The regulator starts at 3.3 V, where the gate has headroom: at 1.8 V
+    # the gate collapses part way up (design notes 8.13), an event that the
+    # settling steps cannot follow. VIN then falls to the corner's VDD in
+    # 20 us, long before the settling time.
+    set high [expr {max($supply, [spice_number $start_supply])}]
+    set lower [spice_number $lower_time]
+    set supply_wave [format "0 0 %s %.6g %.6g %.6g %.6g %.6g" $ramp_time $high $lower $high \
+        [expr {$lower + 20e-6}] $supply]
+    set settle $head[ramped_supply $circuit $supply_wave]\n
     if {[llength $overrides] > 0} {
         append settle ".param [join $overrides { }]\n"
     }
-    set hold [spice_number $hold_time]
-    set edge [spice_number $edge_time]
+    set time $settle_for
     if {[llength $steps] > 0} {
         set wave "0 0"
-        set time 0
+        set level 0
         foreach load $steps {
-            set time [expr {$time + $hold}]
-            append wave [format " %.6g %.6g %.6g %.6g" $time [lindex [split $wave] end] \
+            append wave [format " %.6g %.6g %.6g %.6g" $time $level \
                 [expr {$time + $edge}] [expr {$load - $light}]]
+            set level [expr {$load - $light}]
+            set time [expr {$time + $hold}]
         }
         append settle "isettle vout 0 pwl($wave)\n"
     }
     append settle ".control\nalterparam load = $light_load\nreset\n"
-    append settle "optran 0 0 0 $settle_step $settle_for $ramp_time\n"
-    if {[llength $steps] == 0} {
-        append settle "op\nwrnodev settle.ic\n"
-    } else {
-        append settle "tran $hold_time [format %.6g [expr {$hold * ([llength $steps] + 1)}]]\n"
-        append settle "linearize\nset filetype = ascii\nwrite settle.raw\n"
-    }
+    append settle [format "tran %.6g %.6g %.6g %s uic\n" [expr {$hold / 2}] $time $first $settle_step]
+    append settle "linearize\nset filetype = ascii\nwrite settle.raw\n"
     append settle ".endc\n.end\n"
     write_file [file join $folder settle.sp] $settle
     cd $folder
@@ -283,10 +299,6 @@ proc run::bench {bench loads overrides} {
     set settled {}
     foreach load $loads {
         set value [spice_number $load]
-        if {[llength $steps] == 0} {
-            lappend settled [read_nodes [file join $folder settle.ic]]
-            continue
-        }
         set index 0
         foreach step $steps {
             if {$value >= $step * (1 - 1e-9)} {
@@ -294,7 +306,7 @@ proc run::bench {bench loads overrides} {
             }
         }
         lappend settled [raw_point [file join $folder settle.raw] time \
-            [expr {$hold * ($index + 1)}]]
+            [expr {$settle_for + $hold * $index}]]
     }
     write_file [file join $folder nodeset.spice] "[nodesets $loads $settled]\n"
 

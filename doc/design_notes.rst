@@ -145,24 +145,39 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    with a warning only. At crossed corners (sf, ff at -40 C and 3.3 V, tt at
    -40 C) the first hint set missed, and the failed attempt's error lines
    voided stb_amps and stb_loop although the circuit regulated. The hints are
-   gone. benches/run.tcl settles each deck's own circuit by a
-   pseudo-transient at 0.1 mA (400 us at VIN 1.8 V and 400 us more for each
-   volt above it, so that the soft-start ramp reaches VIN; a 200 ns step, the
-   supplies ramped over 10 us), steps an
-   extra sink at VOUT up to each heavier load in a transient with 200 us
-   holds, and writes every node voltage it reaches as a .nodeset of the deck,
-   picked by the parameter load. Newton then converges on its first attempt,
-   and any fallback or stepping message fails the run. The start of a heavy
-   ideal sink is not used, because the first cut never came up into 25 mA of
-   ideal load. Nodes of the kit's own subcircuits (a resistor's thermal node,
-   a capacitor's inner plate) are left free, since holding them made the
-   matrix singular. At typical the scheme gave the same margins as the hints
-   to the last digit (stb_amps, 61.14 and 68.36 degrees). A 1 us step made
-   the settling run 1.75 times faster, but 4 of the 16 regulation samples at
-   slow_cold, VIN 3.3 V, then stopped with a timestep too small at the VIN
-   trace, and all four settled with the 200 ns step.
+   gone. benches/run.tcl settles each deck's own circuit in a transient
+   from rest: the deck's supply source rises to 3.3 V in 10 us, falls to the
+   corner's VDD at 200 us, and the run lasts 400 us at VIN 1.8 V and 400 us
+   more for each volt above it, so that the soft-start ramp reaches VIN
+   (steps of at most 200 ns). The same transient then steps an extra sink
+   at VOUT up to each heavier load with 200 us holds, and every node
+   voltage it reaches becomes a .nodeset of the deck, picked by the
+   parameter load. Newton then converges on its first attempt, and any
+   fallback or stepping message fails the run. The start of a heavy ideal
+   sink is not used, because the first cut never came up into 25 mA of
+   ideal load. Nodes of the kit's own subcircuits (a resistor's thermal
+   node, a capacitor's inner plate) are left free, since holding them made
+   the matrix singular. At typical the scheme gave the same margins as the
+   hints to the last digit (stb_amps, 61.14 and 68.36 degrees).
 
-4.7 Supply rejection lost to the VIN monitor
+4.7 Settling runs that stopped
+   The settling run was first ngspice's pseudo-transient (optran) at the
+   deck's own supply. On the circuit of notes 8.11 and 8.12 it stopped with
+   a timestep too small at the VIN trace in 5 of the 149 runs of a CI run
+   of commit 991bd0b (regulation at typical, VIN 1.8 V, three samples,
+   load_step and stb_loop at typical), and with a 1 us step in 4 of the 16
+   regulation samples at slow_cold, VIN 3.3 V. The same load_step run
+   passed with steps of 100 ns or with the supplies ramped over 2 or 50 us,
+   so the failures were numerical. A real start at VIN 1.8 V with 200 ns
+   steps stopped at about 60 us, where the gate collapses (note 8.13); the
+   start-up bench follows that event with 50 ns steps. The settling run now
+   starts at 3.3 V, where the start has no collapse, and lowers VIN to the
+   corner's supply afterwards. With it the regulation row at typical, VIN
+   1.8 V (16 samples), and regulation, load_step, stb_loop and stb_amps at
+   the four corners settled (design-time runs), in 24 to 39 s a settling
+   run.
+
+4.8 Supply rejection lost to the VIN monitor
    With the current limit and its VIN monitor in the bias, PSR at 1 MHz fell
    from 84 to 63 dB at typical, with the gate ripple 1.10 times VIN at -9.3
    degrees. Feeding the monitor's comparator from a separate ideal 0.6 V
@@ -401,7 +416,7 @@ Each block's short bench ran once at the nine crossings of the
 specification's ranges (`make crossed`, benches/crossed.toml) with the core
 extracted and no mismatch, on the circuit of commit d141d6f (the throttle of
 note 8.12 and the fast path of note 8.11). The command benches (stb_amps,
-stb_loop, psr) of that scan settled with the 1 us step of note 4.6, and
+stb_loop, psr) of that scan settled with the pseudo-transient and 1 us step of note 4.7, and
 stb_amps at sf 125 C stopped in its settling run; it was rerun alone with
 the 200 ns step. The startup bench was rerun at all nine crossings with its
 25 mA start at 3.3 V (commit 87e400f, same circuit). Figures are the worst

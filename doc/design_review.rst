@@ -113,7 +113,7 @@ run is not built yet and the item stands in signoff/pending.
    * - DR9
      - The first CPU count of one CI pass was 110 minutes, not 170.
      - minor
-     - Operating points come from a settling pseudo-transient (DR11), and
+     - Operating points come from a settling transient (DR11), and
        faults aim at short benches (iq, bias_startup, stb_amps).
      - No whole CI run finished in this session: run A was stopped after 26 minutes with psr and function done, because the regulation runs at VIN 3.3 V hung (mended since by a longer settling time at 3.3 V). Each settling run costs about 30 s (1 ms at 3.3 V), and regulation has 128 runs, so one pass is likely to miss the 30-minute aim on eight cores.
    * - R1
@@ -141,8 +141,9 @@ run is not built yet and the item stands in signoff/pending.
      - serious
      - A 1:1000 sense device in the pass array and a limit that acts through
        the summing amplifier's sink (DR19), a reference from VREF (DR18),
-       and a ramp that holds while the limit is near and is preset to FB
-       (DR16, DR17).
+       and a ramp whose charge is throttled as the pass current nears
+       0.7 I_LIM, which holds while the limit acts and is preset to FB
+       (DR16, DR17; design notes 8.11 and 8.12).
      - startup at both ends of VIN at every corner, a 1 us ramp, a 25 mA
        start with a dip to 1.0 V and a shorted VOUT; rows start_input_peak,
        start_vout_peak, load_start, current_limit, short_input_peak and
@@ -152,12 +153,14 @@ run is not built yet and the item stands in signoff/pending.
        and the first hint set missed at crossed corners, where the failed
        attempt voided stb_amps and stb_loop.
      - serious
-     - No hint files. benches/run.tcl settles each deck's own circuit by a
-       pseudo-transient, steps the load up in a transient, and starts Newton
-       from the node voltages reached; any fallback message fails the run.
+     - No hint files. benches/run.tcl starts each deck's own circuit in a
+       transient (at 3.3 V, then VIN lowered to the corner's supply), steps
+       the load up in the same transient, and starts Newton from the node
+       voltages reached; any fallback message fails the run (design notes
+       4.6 and 4.7).
        No deck names a net inside the core.
      - Every operating-point bench on the extracted core at every corner
-       (every psr and regulation run of A at VIN 1.8 V, and every run of B) and at the nine crossed corners (design notes, section 8);
+       (every psr and regulation run of A at VIN 1.8 V, and every run of B) and at the nine crossed corners (design notes, section 9);
        tests/run.test.
    * - DR12
      - With the bias start-up broken the regulator stays at 5 uV and iq still
@@ -213,8 +216,9 @@ run is not built yet and the item stands in signoff/pending.
      - At slow_cold, 1.8 V and 25 mA the gate can sit at its floor near full
        charge, which a dropout re-arm would take for dropout, over and over.
      - serious
-     - The ramp holds while NEAR (0.9 I_LIM) is up or the gate is below
-       0.3 V, and resets only on the VIN monitor.
+     - NEAR (0.7 I_LIM) throttles the ramp's charge, the ramp holds while
+       LIM is up or the gate is below 0.3 V, and it resets only on the VIN
+       monitor.
      - startup (load_start at every corner, 168.6 us worst, slow_hot, run B) and a 1 ms VIN ramp at
        slow_cold (design-time, 119 mA peak, VOUT within 2 % at 937.6 us).
    * - DR18

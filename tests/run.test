@@ -32,36 +32,30 @@ test number-garbled {a word is no number} -body {
 } -returnCodes error -match glob -result {not a SPICE number*}
 
 # ----------------------------------------------------------------------------
-# Node voltages written by wrnodev
+# The settling run's supply
 # ----------------------------------------------------------------------------
 
-proc ic_lines {count} {
-    set text "* Intermediate Transient Solution\n"
-    for {set index 0} {$index < $count} {incr index} {
-        append text ".ic v(xdut.node$index) = [expr {0.1 * $index}]\n"
-    }
-    return $text
-}
+set deck_circuit "xboard supply vin vout vsns refsrc vref 0 ortrip_board
+vsupply supply 0 {vdd}
+vref    refsrc 0 0.6
+iload   vout 0 {load}"
 
-test nodes-read {node voltages are read, the kit's inner nodes left free} -body {
-    set path [makeFile "" nodes_read.ic]
-    write $path "[ic_lines 12].ic v(xdut.xr1.dt) = 0\n.ic v(xdut.xc2.1) = 1.8\n"
-    set nodes [run::read_nodes $path]
-    list [dict size $nodes] [near [dict get $nodes xdut.node7] 0.7 1e-12] \
-        [dict exists $nodes xdut.xr1.dt] [dict exists $nodes xdut.xc2.1]
-} -result {12 1 0 0}
+test supply-wave {the supply source takes the settling waveform, the rest stays} -body {
+    set lines [split [run::ramped_supply $deck_circuit "0 0 10u 3.3"] \n]
+    list [lindex $lines 1] [lindex $lines 2] [llength $lines]
+} -result {{vsupply supply 0 pwl(0 0 10u 3.3)} {vref    refsrc 0 0.6} 4}
 
-test nodes-garbled {a line that is no node voltage fails} -body {
-    set path [makeFile "" nodes_garbled.ic]
-    write $path "[ic_lines 12].ic v(xdut.bad) = 1.2V\n"
-    run::read_nodes $path
-} -returnCodes error -match glob -result {*not a node voltage*}
+test supply-ac {a supply with an ac part keeps its nodes} -body {
+    lindex [split [run::ramped_supply "VSUPPLY supply_dc 0 dc {vdd} ac 1" "0 0 10u 3.3"] \n] 0
+} -result {vsupply supply_dc 0 pwl(0 0 10u 3.3)}
 
-test nodes-few {a file with few nodes fails} -body {
-    set path [makeFile "" nodes_few.ic]
-    write $path [ic_lines 3]
-    run::read_nodes $path
-} -returnCodes error -match glob -result {*only 3 node voltages*}
+test supply-none {a deck without vsupply fails} -body {
+    run::ramped_supply [string map {vsupply vmain} $deck_circuit] 10u
+} -returnCodes error -match glob -result {*0 supply sources*}
+
+test supply-two {a deck with two vsupply lines fails} -body {
+    run::ramped_supply "$deck_circuit\nvsupply other 0 1.8" 10u
+} -returnCodes error -match glob -result {*2 supply sources*}
 
 # ----------------------------------------------------------------------------
 # A point of an ASCII raw file
