@@ -11,9 +11,11 @@ Ortrip design review
 The plan was broken by reading it against the specification, working concrete
 cases through it at the worst corner. Each fault below names the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
-it. Figures are from `signoff run signoff/ortrip.toml` on the runs that the README names (A, the psr and function runs of a CI run on a clean clone, and B, single benches at the four corners without mismatch), with the
-summing and feed-forward amplifiers extracted from the drawn core, unless the
-entry says otherwise. Cases R1 and R2 come from a second reading of the plan
+it. Figures are from the runs that the README names (A, `bash .ci/run` on
+a clean clone of commit 18a485b, and B, the crossed-corner scan and the
+design-time runs of the design notes, without mismatch), with the summing
+and feed-forward amplifiers extracted from the drawn core, unless the entry
+says otherwise. Cases R1 and R2 come from a second reading of the plan
 with the specification, made without simulation. DR10 to DR19 come from a
 review of the first cut, run at the four corners and at nine crossed corners,
 and of the revised start-up.
@@ -42,7 +44,7 @@ run is not built yet and the item stands in signoff/pending.
        with Cff1 at 0.64 pF now, which centres the 1 MHz gate phase within
        1 degree. The lead stays, because without it PSR at 1 MHz falls by 13
        to 25 dB (design notes 6.1).
-     - stb_amps at every corner (pm_ff_amp, 57.4 degrees at typical and 59.3 at fast_hot, run B). make review-ff-lead
+     - stb_amps at every corner (pm_ff_amp, 57.4 degrees at typical, 57.4 to 61.7 over the corners, run A). make review-ff-lead
        runs stb_amps on the schematic with and without the lead: summing
        margins 64.8/64.7, 66.5/66.3, 67.6/67.4 and 61.3/61.3 degrees and
        feed-forward margins 78.7/80.4, 78.8/80.9, 80.8/82.8 and 83.4/86.1
@@ -58,7 +60,7 @@ run is not built yet and the item stands in signoff/pending.
        bench, not part of the project). In the sign-off run the pass device needs
        VIN - VG of 328 mV at least at 0.1 mA (fast_hot, VIN 3.3 V).
      - regulation prints vin_minus_vg_light_mv at every corner and supply;
-       stb_amps at fast_hot (55.7 degrees, the worst summing loop).
+       stb_amps at fast_hot (56.4 degrees, the worst summing loop, run A).
    * - DR3
      - With the input pair's well on VIN, gate-to-body capacitance and unequal
        source impedances inject VIN ripple into the EA inputs and cap PSR near
@@ -70,7 +72,7 @@ run is not built yet and the item stands in signoff/pending.
      - The error amplifier's design-time block bench, loop open: the
        differential ripple at the gates, (V(FB) - V(VREFG)) / V(VIN), is -93
        to -105 dB over the four corners. psr prints the same figure in the
-       closed loop (ea_input_coupling_db, -80.9 to -72.2 dB over the 32 runs of A), where it carries the
+       closed loop (ea_input_coupling_db, -80.5 to -71.9 dB over the 32 runs of A), where it carries the
        loop's own error. make review-coupling gives the sensitivity (DR13).
    * - DR4
      - At fast_hot the Rs network holds the pass gate low before the bias is
@@ -78,7 +80,7 @@ run is not built yet and the item stands in signoff/pending.
      - serious
      - A keeper holds G at VIN until the bias is up; the current limit and
        the held ramp of DR10 bound the start after it.
-     - startup at both supplies at every corner (141.7 us worst, slow_hot, and VOUT at most 1.2012 V, run B). The design-time
+     - startup at both supplies at every corner (141.2 us worst, slow_hot, and VOUT at most 1.2012 V, run A). The design-time
        run with the summing amplifier's output current at 0.6 at fast_hot
        settled in 96.8 us with a 99.5 mA peak and VOUT at most 1.2013 V.
    * - DR5
@@ -95,15 +97,16 @@ run is not built yet and the item stands in signoff/pending.
      - minor
      - Every hv PMOS is 0.5 um or longer and every hv NMOS 0.6 um or longer.
      - startup and regulation print the peak VSG and VSD of the pass device:
-       2.62 and 2.98 V at most, both at fast_hot during start-up.
+       1.73 V (slow_cold) and 3.30 V (VIN with VOUT still at 0 in the
+       starts at 3.3 V) at most during start-up, run A.
    * - DR7
      - With VCM at 0.5 V and an EA gain of 31.6 the finite-gain term exceeds
        its 4 mV allocation.
      - minor
      - VCM at 0.55 V and an EA gain of 49 to 88 over corners (in the error
        amplifier's design-time block bench, not part of the project).
-     - regulation prints ve_minus_vcm_mv at every corner: -38.5 to 23.7 mV
-       over corners, supplies and samples.
+     - regulation prints ve_minus_vcm_mv at every corner: down to -39.2 mV
+       over corners, supplies and samples (run A).
    * - DR8
      - The model row at VIN 3.3 V had no transistor PSR run to compare with.
      - minor
@@ -115,7 +118,9 @@ run is not built yet and the item stands in signoff/pending.
      - minor
      - Operating points come from a settling transient (DR11), and
        faults aim at short benches (iq, bias_startup, stb_amps).
-     - No whole CI run finished in this session: run A was stopped after 26 minutes with psr and function done, because the regulation runs at VIN 3.3 V hung (mended since by a longer settling time at 3.3 V). Each settling run costs about 30 s (1 ms at 3.3 V), and regulation has 128 runs, so one pass is likely to miss the 30-minute aim on eight cores.
+     - Run A took 44.4 minutes on eight cores, over the 30-minute aim: each
+       of the 128 regulation runs and 32 psr runs starts the regulator in a
+       settling transient of 24 to 39 s (design notes 4.6 and 4.7).
    * - R1
      - Nothing puts the extracted core into the regulator, so PSR could pass
        on the schematic core and ship below 50 dB.
@@ -123,7 +128,7 @@ run is not built yet and the item stands in signoff/pending.
      - The core's cell in signoff/ortrip.toml carries its layout, so every
        bench, psr with its eight mismatch samples included, simulates the
        freshly extracted core, and a missing layout fails every row.
-     - psr_1mhz on the extracted core with mismatch (69.9 dB worst over the 32 runs of A, slow_cold sample 6).
+     - psr_1mhz on the extracted core with mismatch (70.3 dB worst over the 32 runs of A, slow_cold sample 6).
    * - R2
      - Error figures with only an upper limit pass any large negative error:
        VOUT at 0 V would read -100 % and pass function.
@@ -147,7 +152,11 @@ run is not built yet and the item stands in signoff/pending.
      - startup at both ends of VIN at every corner, a 1 us ramp, a 25 mA
        start with a dip to 1.0 V and a shorted VOUT; rows start_input_peak,
        start_vout_peak, load_start, current_limit, short_input_peak and
-       limit_ringing. Run B: the start peaks at 147.7 mA (slow_cold), the dip recovery at 118.5 mA, VOUT at most 1.2012 V; the shorted VOUT settles at 79.1 to 96.2 mA at 3.3 V. The start into 25 mA at 3.3 V is slow and the slow_cold short rings (signoff/pending).
+       limit_ringing. Run A: the start peaks at 148.1 mA (slow_cold), the
+       dip recovery at 113.9 mA, VOUT at most 1.2012 V; the shorted VOUT
+       settles at 79.0 to 96.2 mA at 3.3 V with at most 3.9 % of ringing.
+       At the cold crossed corners the peak reaches 155.7 mA and the
+       ringing 11.4 % (run B, signoff/pending).
    * - DR11
      - 27 start hints named nets inside the core, which extraction renames,
        and the first hint set missed at crossed corners, where the failed
@@ -211,7 +220,7 @@ run is not built yet and the item stands in signoff/pending.
      - serious
      - The ramp is reset only by the VIN monitor and is preset to FB while
        it is reset, so it restarts from the present VOUT.
-     - startup: the 25 mA start with a dip to 1.0 V for 40 us (recovery within 2 % in 19.4 to 36.4 us, VOUT at most 1.1984 V after it, run B).
+     - startup: the 25 mA start with a dip to 1.0 V for 40 us (recovery within 2 % in 19.4 to 36.4 us, VOUT at most 1.1984 V after it, run A).
    * - DR17
      - At slow_cold, 1.8 V and 25 mA the gate can sit at its floor near full
        charge, which a dropout re-arm would take for dropout, over and over.
@@ -219,8 +228,10 @@ run is not built yet and the item stands in signoff/pending.
      - NEAR (0.7 I_LIM) throttles the ramp's charge, the ramp holds while
        LIM is up or the gate is below 0.3 V, and it resets only on the VIN
        monitor.
-     - startup (load_start at every corner, 168.6 us worst, slow_hot, run B) and a 1 ms VIN ramp at
-       slow_cold (design-time, 119 mA peak, VOUT within 2 % at 937.6 us).
+     - startup (load_start, starts into 25 mA at both supplies at every
+       corner, 168.1 us worst, slow_hot, run A) and a 1 ms VIN ramp at
+       slow_cold (design-time, 120.7 mA peak, VOUT within 2 % from 939.7 us
+       on a ramp to 1.8 V; 143.2 mA on a ramp to 3.3 V).
    * - DR18
      - A reference from the beta multiplier spreads about 2:1, so the limit
        would span about 50 to 145 mA.
@@ -228,7 +239,7 @@ run is not built yet and the item stands in signoff/pending.
      - 2 uA from VREF across 300 kOhm of rppd through a follower sets the
        limit and charges the ramp.
      - startup: current_limit at VIN 3.3 V and current_limit_low_vin at
-       1.8 V at every corner (79.1 to 96.2 mA at 3.3 V and at most 82.1 mA at 1.8 V, run B).
+       1.8 V at every corner (79.0 to 96.2 mA at 3.3 V and at most 80.0 mA at 1.8 V, run A).
    * - DR19
      - A clamp fighting the summing amplifier's railed sink either crosses
        near 350 MHz or lets the pass run about 0.5 A past the limit.
@@ -237,6 +248,7 @@ run is not built yet and the item stands in signoff/pending.
        MLIM (2/2), so its loop uses the summing amplifier's Miller
        capacitor, damped by 50 kOhm and 4 pF on LIM.
      - startup: the shorted runs at both supplies, limit_ringing (fall below
-       the settled current after the peak, 0.007 to 3.8 % at three corners, but 68.2 % at slow_cold, run B, which stands in signoff/pending). The run with the summing
+       the settled current after the peak, at most 3.9 %, run A; 68.2 % at
+       slow_cold before the fast path was weakened, design notes 8.11). The run with the summing
        amplifier's output current at 0.6 (design-time, fast_hot) started in
        96.8 us with a 99.5 mA peak, so the limit covers DR4.

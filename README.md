@@ -47,51 +47,52 @@ labels the rows "on the schematic" because the bias, error amplifier and
 pass device stay schematics). The board of the specification is in every
 bench. The runs are:
 
-- (A) `bash .ci/run` on a clean clone of commit 26387a9, stopped after 26
-  minutes because the regulation runs at VIN 3.3 V hung after a settling
-  run that ended short of the ramp's final level. psr (32 runs) and function
-  had completed. The settling time now grows with VIN.
-- (B) `signoff sim signoff/ortrip.toml BENCH` at the four corners on
-  commit 452a175, without mismatch.
-- (C) The whole regulation row (16 samples at both supplies at every corner)
-  and the planted faults were not rerun in this session; CI's run of
-  `make check` gives them.
+- (A) `bash .ci/run` on a clean clone of commit 18a485b, with an empty HOME
+  and CI=true, on eight cores: 2662 s (44.4 minutes), both configurations
+  ending `SIGNOFF OPEN`, the planted faults all caught. Every figure of the
+  table comes from it.
+- (B) `make crossed` at the nine crossed corners, without mismatch, and the
+  design-time runs of the start-up and limit (design notes, sections 8 and
+  9).
 
-The core itself is DRC clean and LVS matched, 44,535 um2 in area
-(`signoff run signoff/ortrip_core.toml --only lock,drc,lvs,pex` on the
-present layout; 915 fF of extracted wiring before its last resizing).
+The core itself is DRC clean and LVS matched (48 devices, 12 ports),
+44,535 um2 in area, with 1027 fF of extracted wiring (run A).
 
 | Row | Limit | Worst | Bench, corner |
 |-----|-------|-------|---------------|
-| function_typical | at most 2 % | 0.157 % | function, typical (A) |
-| function | at most 2 % | 0.194 % | function, slow_cold (A) |
-| psr_1mhz | at least 50 dB | 69.9 dB | psr, slow_cold, sample 6 of 8 (A) |
-| psr_crosscheck | at most 2 dB | 0.072 dB | psr, fast_hot, sample 7 (A) |
-| psr_10mhz (stretch) | at least 40 dB | 31.7 dB, missed | psr, slow_cold, sample 2 (A) |
-| regulation (3 sigma) | -2 to 2 % | not completed (C) | regulation; 21 of 128 runs in (A), -0.63 to 0.25 % a sample at typical 1.8 V, and -0.41 % 3 sigma of 2 samples at typical 3.3 V (B) |
-| load_step | at most 30 mV | 5.93 mV | load_step, fast_hot (B) |
-| iq | at most 500 uA | 307.7 uA | iq, typical (B) |
-| pm_loop | at least 45 deg | 76.4 deg | stb_loop, slow_cold (B) |
-| pm_sum_amp | at least 45 deg | 56.5 deg | stb_amps, fast_hot (B); 60.8 deg at typical |
-| pm_ff_amp | at least 45 deg | 57.4 deg | stb_amps, typical (B); 59.3 deg at fast_hot |
-| startup | at most 200 us | 141.7 us | startup, slow_hot (B) |
-| bias_startup | at most 20 us | 6.87 us | bias_startup, slow_cold (B) |
+| function_typical | at most 2 % | 0.157 % | function, typical |
+| function | at most 2 % | 0.194 % | function, slow_cold |
+| psr_1mhz | at least 50 dB | 70.3 dB | psr, slow_cold, sample 6 of 8 |
+| psr_crosscheck | at most 2 dB | 0.074 dB | psr, slow_cold, sample 5 |
+| psr_10mhz (stretch) | at least 40 dB | 31.4 dB, missed | psr, slow_cold, sample 7 |
+| regulation (3 sigma) | -2 to 2 % | -0.89 % | regulation, slow_hot, VIN 1.8 V, 16 samples |
+| load_step | at most 30 mV | 5.72 mV | load_step, slow_cold |
+| iq | at most 500 uA | 307.7 uA | iq, typical |
+| pm_loop | at least 45 deg | 76.4 deg | stb_loop, slow_cold |
+| pm_sum_amp | at least 45 deg | 56.4 deg | stb_amps, fast_hot |
+| pm_ff_amp | at least 45 deg | 57.4 deg | stb_amps, typical |
+| startup | at most 200 us | 141.2 us | startup, slow_hot |
+| bias_startup | at most 20 us | 6.87 us | bias_startup, slow_cold |
 | model_psr | at most 4 dB | not built | |
-| pm_core_amps (core) | at least 45 deg | 56.5 deg | stb_amps as pm_sum_amp; open as a 'tool:' row |
-| start_input_peak | at most 150 mA | 147.7 mA | startup, slow_cold (B) |
-| start_vout_peak | at most 1.224 V | 1.2012 V | startup, fast_hot (B) |
-| load_start | at most 200 us | 168.6 us | startup, slow_hot (B) |
-| current_limit | 60 to 120 mA | 79.1 to 96.2 mA | startup (B) |
-| current_limit_low_vin | at most 120 mA | 82.1 mA | startup, fast_hot (B) |
-| short_input_peak | at most 150 mA | 141.0 mA | startup, slow_cold (B) |
-| limit_ringing | at most 5 % | 68.2 %, missed | startup, slow_cold (B) |
-| bias_window | 5 to 20 uA | 7.0 to 15.2 uA | bias_startup (B) |
+| pm_core_amps (core) | at least 45 deg | 56.4 deg | stb_amps, fast_hot; open as a 'tool:' row |
+| start_input_peak | at most 150 mA | 148.1 mA | startup, slow_cold |
+| start_vout_peak | at most 1.224 V | 1.2012 V | startup, fast_hot |
+| load_start | at most 200 us | 168.1 us | startup, slow_hot (25 mA at 1.8 V; 159.1 us at 3.3 V) |
+| current_limit | 60 to 120 mA | 79.0 to 96.2 mA | startup |
+| current_limit_low_vin | at most 120 mA | 80.0 mA | startup, fast_hot |
+| short_input_peak | at most 150 mA | 127.5 mA | startup, slow_cold |
+| limit_ringing | at most 5 % | 3.94 % | startup, typical |
+| bias_window | 5 to 20 uA | 7.0 to 15.2 uA | bias_startup |
 
 Rows below model_psr are the project's own start-up and limit rows. The
 stretch row psr_10mhz gates nothing and is missed at every corner.
 signoff/pending lists it, the model and the datasheet, which are not built
-yet, and the core's row, which the sign-off tool holds open while the rest of
-the regulator around the core is undrawn.
+yet, the core's row, which the sign-off tool holds open while the rest of
+the regulator around the core is undrawn, and the start-up peak and limit
+ringing that the cold crossed corners miss (run B: 155.7 mA, 11.4 % and
+7.0 %). One CI pass takes 44 minutes, over the 30 minutes aimed at; the
+128 regulation runs and the 32 psr runs, each with its own settling start,
+take most of it.
 
 ## 4 Use
 
