@@ -418,7 +418,10 @@ extracted and no mismatch, on the circuit of commit d141d6f (the throttle of
 note 8.12 and the fast path of note 8.11). The command benches (stb_amps,
 stb_loop, psr) of that scan settled with the pseudo-transient and 1 us step of note 4.7, and
 stb_amps at sf 125 C stopped in its settling run; it was rerun alone with
-the 200 ns step. The startup bench was rerun at all nine crossings with its
+the 200 ns step. With the settling start of note 4.7 (commit 18a485b),
+stb_amps, stb_loop and psr ran again at all nine crossings: every one
+settled and its figures matched the table below within 0.1 %. The startup
+bench was rerun at all nine crossings with its
 25 mA start at 3.3 V (commit 87e400f, same circuit). Figures are the worst
 of each bench; "ring" is the fall of the shorted current below its settled
 value (row limit_ringing, at most 5 %), "peak" the start-up peak VIN current
