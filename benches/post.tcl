@@ -278,14 +278,14 @@ proc post::startup {folder} {
     set outputs {}
     set vsgs {}
     set vsds {}
-    foreach run {start_low start_high fast_ramp} {
+    foreach run {start_low start_high fast_ramp load_high} {
         set table [measure::read_table [file join $folder $run.dat] $columns]
         set times [dict get $table time]
         set vout [dict get $table v(vout)]
-        set settle [measure::settle_time $times $vout $target $band]
-        measure::figure ${run}_settle_us [expr {$settle * 1e6}]
-        if {$run ne "fast_ramp"} {
-            lappend settles $settle
+        set settle($run) [measure::settle_time $times $vout $target $band]
+        measure::figure ${run}_settle_us [expr {$settle($run) * 1e6}]
+        if {$run in {start_low start_high}} {
+            lappend settles $settle($run)
         }
         lappend inputs [highest [dict get $table input_ma]]
         lappend outputs [highest $vout]
@@ -318,16 +318,8 @@ proc post::startup {folder} {
     lappend vsgs [highest [dict get $table vsg]]
     lappend vsds [highest [dict get $table vsd]]
 
-    # the 25 mA start at 3.3 V; the slower of the two 25 mA starts is judged
-    set table [measure::read_table [file join $folder load_high.dat] $columns]
-    set vout [dict get $table v(vout)]
-    set load_high [measure::settle_time [dict get $table time] $vout $target $band]
-    measure::figure load_high_settle_us [expr {$load_high * 1e6}]
-    measure::figure load_settle_us [expr {max($load_low, $load_high) * 1e6}]
-    lappend inputs [highest [dict get $table input_ma]]
-    lappend outputs [highest $vout]
-    lappend vsgs [highest [dict get $table vsg]]
-    lappend vsds [highest [dict get $table vsd]]
+    # the slower of the two 25 mA starts is judged
+    measure::figure load_settle_us [expr {max($load_low, $settle(load_high)) * 1e6}]
 
     measure::figure settle_us [expr {[highest $settles] * 1e6}]
     measure::figure input_peak_ma [highest $inputs]

@@ -9,12 +9,11 @@
 # loop-breaking fixture made small, say), is first started for real: its
 # supply source, which every deck names vsupply, rises from 0 to 3.3 V in a
 # transient from rest at 0.1 mA and then falls to the corner's VDD, and the
-# same transient steps an extra
-# sink at VOUT to each heavier load of the comma-separated LOADS, given in
-# rising order. Every node voltage it reaches becomes a .nodeset of the deck
-# itself, picked by the parameter load, and the deck then runs as written.
-# Run by signoff as a command bench, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST
-# and $SIGNOFF_DIR set.
+# same transient steps an extra sink at VOUT to each heavier load of the
+# comma-separated LOADS, given in rising order. Every node voltage it
+# reaches becomes a .nodeset of the deck itself, picked by the parameter
+# load, and the deck then runs as written. Run by signoff as a command
+# bench, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -29,6 +28,7 @@ namespace eval run {
     variable edge_time   2u
     variable start_supply 3.3
     variable lower_time  200u
+    variable lower_edge  20u
 }
 
 proc run::environment {name} {
@@ -126,7 +126,7 @@ proc run::spice_number {text} {
 }
 
 # Node voltages of an ASCII raw file at the point where its scale equals
-# value, the kit's subcircuit nodes left out as in read_nodes.
+# value, the kit's subcircuit nodes (run::kit_inner) left out.
 proc run::raw_point {path scale value} {
     set text [read_file $path]
     if {![regexp {No\. Variables: (\d+)} $text -> count]
@@ -234,6 +234,7 @@ proc run::bench {bench loads overrides} {
     variable edge_time
     variable start_supply
     variable lower_time
+    variable lower_edge
     variable ::root
     set folder [environment SIGNOFF_DIR]
     lassign [split_deck [file join $root benches $bench.spice]] circuit control
@@ -265,12 +266,12 @@ proc run::bench {bench loads overrides} {
     set first [expr {$settle_for - $hold}]
     # The regulator starts at 3.3 V, where the gate has headroom: at 1.8 V
     # the gate collapses part way up (design notes 8.13), an event that the
-    # settling steps cannot follow. VIN then falls to the corner's VDD in
-    # 20 us, long before the settling time.
+    # settling steps cannot follow. VIN then falls to the corner's VDD,
+    # long before the settling time.
     set high [expr {max($supply, [spice_number $start_supply])}]
     set lower [spice_number $lower_time]
     set supply_wave [format "0 0 %s %.6g %.6g %.6g %.6g %.6g" $ramp_time $high $lower $high \
-        [expr {$lower + 20e-6}] $supply]
+        [expr {$lower + [spice_number $lower_edge]}] $supply]
     set settle $head[ramped_supply $circuit $supply_wave]\n
     if {[llength $overrides] > 0} {
         append settle ".param [join $overrides { }]\n"
