@@ -174,7 +174,8 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    starts at 3.3 V, where the start has no collapse, and lowers VIN to the
    corner's supply afterwards. With it the regulation row at typical, VIN
    1.8 V (16 samples), and regulation, load_step, stb_loop and stb_amps at
-   the four corners settled (design-time runs), in 24 to 39 s a settling
+   the four corners settled (design-time runs, extracted core), in 24 to
+   39 s a settling
    run.
 
 4.8 Supply rejection lost to the VIN monitor
@@ -297,6 +298,13 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    The VE connection crossed the VIN track. The summing pair goes first in
    the PMOS row now, and the coupling is 0.002 fF.
 
+7.8 Planted bias fault shorted in extraction
+   The planted fault that draws MB at 4 um kept its four fingers, 1 um
+   each, and their drain and source straps overlapped, so the extraction
+   shorted VIN to IB_SA and the fault run gave no iq at all (CI run of
+   commit 8913a81). The patch now draws MB in one 4 um finger, and iq
+   catches it at 1351 uA (CI run of commit 18a485b).
+
 8 Start-up and current limit
 ----------------------------
 
@@ -398,10 +406,13 @@ of 4.1, the pin impedance of 4.3). All are schematic figures.
    peak from 150.7 to 148.1 mA (0.8 I_LIM gave 150.7 mA). Sample 3 then
    settles at slow_cold, 3.3 V, and the 25 mA start at 3.3 V settles in
    122 us at typical and 133 us at slow_cold with two HOLD edges
-   (design-time runs of the start-up deck with its load at 25 mA).
+   (design-time runs of the start-up deck with its load at 25 mA, extracted
+   core, no mismatch).
 
 8.13 Gate collapse at VIN 1.8 V
-   At VIN 1.8 V, slow_cold, the start draws about 62 mA with the gate near
+   In a design-time trace of the start at VIN 1.8 V, slow_cold (extracted
+   core, no mismatch, the circuit of note 8.12 with NEAR at 0.9 I_LIM), the
+   start draws about 62 mA with the gate near
    0.44 V and the error amplifier's output at its floor, since the ramp runs
    slightly ahead of FB. Near VOUT = 0.69 V the gate falls to 0.07 V within
    0.5 us and the current jumps to about 148 mA before the gate-floor

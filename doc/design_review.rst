@@ -169,7 +169,9 @@ run is not built yet and the item stands in signoff/pending.
        4.6 and 4.7).
        No deck names a net inside the core.
      - Every operating-point bench on the extracted core at every corner
-       (every psr and regulation run of A at VIN 1.8 V, and every run of B) and at the nine crossed corners (design notes, section 9);
+       (every command bench of run A, the 32 psr and 128 regulation runs
+       with mismatch included) and at the nine crossed corners (run B,
+       design notes, section 9);
        tests/run.test.
    * - DR12
      - With the bias start-up broken the regulator stays at 5 uV and iq still
@@ -211,7 +213,7 @@ run is not built yet and the item stands in signoff/pending.
      - The lead became Rz = Rff1 with 0.64 pF, which halves its
        high-frequency boost. Two more attempts were worse (design notes 6.1).
        With the input held still slow_cold reaches only 40.1 dB.
-     - psr prints psr_10mhz_db (stretch row, 31.7 to 36.2 dB over the 32 runs of A) and psr_ac prints the
+     - psr prints psr_10mhz_db (stretch row, 31.4 to 36.2 dB over the 32 runs of A) and psr_ac prints the
        .ac PSR at 1 and 10 MHz with the feed-forward input working and held
        still at every corner (figures of the design-time runs in design notes 6.1; psr_ac has no row, so a sign-off run does not run it).
    * - DR16
