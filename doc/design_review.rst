@@ -12,7 +12,8 @@ The plan was broken by reading it against the specification, working concrete
 cases through it at the worst corner. Each fault below names the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it. Figures are from the runs that the README names (A, `bash .ci/run` on
-a clean clone of commit 18a485b, and B, the crossed-corner scan and the
+a clean clone of commit 0aa93c2, whose figures match those of commit
+18a485b, and B, the crossed-corner scan and the
 design-time runs of the design notes, without mismatch), with the summing
 and feed-forward amplifiers extracted from the drawn core, unless the entry
 says otherwise. Cases R1 and R2 come from a second reading of the plan
@@ -118,7 +119,7 @@ run is not built yet and the item stands in signoff/pending.
      - minor
      - Operating points come from a settling transient (DR11), and
        faults aim at short benches (iq, bias_startup, stb_amps).
-     - Run A took 44.4 minutes on eight cores, over the 30-minute aim: each
+     - Run A took 43.4 minutes on eight cores, over the 30-minute aim: each
        of the 128 regulation runs and 32 psr runs starts the regulator in a
        settling transient of 24 to 39 s (design notes 4.6 and 4.7).
    * - R1

@@ -47,10 +47,12 @@ labels the rows "on the schematic" because the bias, error amplifier and
 pass device stay schematics). The board of the specification is in every
 bench. The runs are:
 
-- (A) `bash .ci/run` on a clean clone of commit 18a485b, with an empty HOME
-  and CI=true, on eight cores: 2662 s (44.4 minutes), both configurations
-  ending `SIGNOFF OPEN`, the planted faults all caught. Every figure of the
-  table comes from it.
+- (A) `bash .ci/run` on a clean clone of commit 0aa93c2, with nothing but
+  the shared folder beside it, on eight cores: 2601 s (43.4 minutes), both
+  configurations ending `SIGNOFF OPEN`, the planted faults all caught. An
+  earlier clean-clone run of commit 18a485b (empty HOME, CI=true, 2662 s)
+  gave every figure of the table to the last digit. Every figure of the
+  table comes from run A.
 - (B) `make crossed` at the nine crossed corners, without mismatch, and the
   design-time runs of the start-up and limit (design notes, sections 8 and
   9).
@@ -90,7 +92,7 @@ signoff/pending lists it, the model and the datasheet, which are not built
 yet, the core's row, which the sign-off tool holds open while the rest of
 the regulator around the core is undrawn, and the start-up peak and limit
 ringing that the cold crossed corners miss (run B: 155.7 mA, 11.4 % and
-7.0 %). One CI pass takes 44 minutes, over the 30 minutes aimed at; the
+7.0 %). One CI pass takes 43 to 44 minutes, over the 30 minutes aimed at; the
 128 regulation runs and the 32 psr runs, each with its own settling start,
 take most of it.
 
