@@ -128,11 +128,16 @@ proc run::spice_number {text} {
 # Node voltages of an ASCII raw file at the point where its scale equals
 # value, the kit's subcircuit nodes (run::kit_inner) left out.
 proc run::raw_point {path scale value} {
+    # Tcl's regexp takes half a minute on a mixed greedy pattern over a raw
+    # file of the whole circuit, so the sections are found as plain strings.
     set text [read_file $path]
-    if {![regexp {No\. Variables: (\d+)} $text -> count]
-            || ![regexp {Variables:\n(.*?)\nValues:\n(.*)$} $text -> variables values]} {
+    set names_at [string first "\nVariables:\n" $text]
+    set values_at [string first "\nValues:\n" $text]
+    if {![regexp {No\. Variables: (\d+)} $text -> count] || $names_at < 0 || $values_at < $names_at} {
         error "$path is no ASCII raw file"
     }
+    set variables [string range $text [expr {$names_at + 12}] [expr {$values_at - 1}]]
+    set values [string range $text [expr {$values_at + 9}] end]
     set names {}
     foreach line [split [string trim $variables] \n] {
         lappend names [lindex $line 1]
