@@ -8,6 +8,14 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
     variable target 1.2
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc post::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
 }
 
 # Reads `name = value` lines written by ngspice print, in order, as a flat
@@ -228,6 +236,48 @@ proc post::psr_coupling {folder} {
 }
 
 # Load as the decks spell it, and as a figure name spells it
+# The model fitted from this run's block responses, its PSR at 1 MHz in
+# Icarus, and the transistors' own at the same point. The record
+# model_psr.dat holds both .ac curves for the datasheet.
+proc post::model {folder} {
+    variable root
+    uplevel #0 [list source [file join $root model model.tcl]]
+    operating_point $folder model
+    set blocks [model::blocks $folder]
+    set frequencies [dict get $blocks frequencies]
+
+    set sections {}
+    set worst 0.0
+    foreach name {pass_supply pass_gate pass_load forward summing supply_feed loop} {
+        set fit [fit::block $frequencies [dict get $blocks $name]]
+        dict set sections $name [fit::sections $fit]
+        set worst [expr {max($worst, [dict get $fit error])}]
+        puts [format "model: %-11s order %s, error %.4f" $name [dict get $fit order] [dict get $fit error]]
+    }
+    set levels [model::levels $folder [environment SIGNOFF_VDD] 25e-3 \
+        [environment SIGNOFF_TEMP]]
+    set params [file join $folder ortrip_model.params]
+    model::write_params $params $levels $sections "the model bench run in $folder"
+
+    set handle [open [file join $folder model_psr.dat] w]
+    puts $handle "frequency model_db transistor_db"
+    foreach frequency $frequencies closed [dict get $blocks closed] {
+        set transfer [model::transfer $sections $frequency]
+        puts $handle [format "%.6e %.4f %.4f" $frequency [expr {-20.0 * log10([fit::size $transfer])}] \
+            [expr {-20.0 * log10([fit::size $closed])}]]
+    }
+    close $handle
+
+    set table [measure::read_table [file join $folder psr_1mhz.dat] {time v(vin) v(vout)}]
+    set transistors [measure::psr_db [dict get $table time] [dict get $table v(vin)] \
+        [dict get $table v(vout)] 1e6 10e-6 10]
+    set own [model::psr_db $folder $params $levels 1e6]
+    measure::figure model_psr_1mhz_db $own
+    measure::figure transistor_psr_1mhz_db $transistors
+    measure::figure psr_error_db [measure::distance $own $transistors]
+    measure::figure fit_error_worst $worst
+}
+
 proc post::load_name {load} {
     return [string map {. p} $load]a
 }

@@ -58,7 +58,11 @@ proc run::split_deck {path} {
     set circuit {}
     set control {}
     set inside 0
-    set lines [split [string map [list {$ROOT} $root] [read_file $path]] \n]
+    set text [string map [list {$ROOT} $root] [read_file $path]]
+    if {[string first {$TEMP} $text] >= 0} {
+        set text [string map [list {$TEMP} [environment SIGNOFF_TEMP]] $text]
+    }
+    set lines [split $text \n]
     foreach line [lrange $lines 1 end] {
         set word [string tolower [lindex [split [string trim $line]] 0]]
         if {$word eq ".control"} {
