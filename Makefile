@@ -45,12 +45,26 @@ build/layout/ortrip_core.gds: layout/ortrip_core.tcl layout/extblock.py
 
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
+SCHEMATIC_PLOTS := $(CELLS:%=doc/plots/schematic_%.png)
+
 .PHONY: plots
-plots: doc/plots/ortrip_core_layout.png
+plots: doc/plots/ortrip_core_layout.png $(SCHEMATIC_PLOTS)
 
 doc/plots/ortrip_core_layout.png: build/layout/ortrip_core.gds layout/plot_layout.py
 	@mkdir -p doc/plots
 	klayout -zz -rd source=$< -rd layers=$(LYP) -rd target=$@ -r layout/plot_layout.py
+
+# Leaf schematics: SVG from xschem, PNG from rsvg-convert (librsvg2-bin)
+doc/plots/schematic_%.png: xschem/%.sch xschem/xschemrc layout/plot_schematic.tcl
+	@command -v xschem > /dev/null || { echo "xschem not found"; exit 1; }
+	@command -v rsvg-convert > /dev/null || { echo "rsvg-convert not found (librsvg2-bin)"; exit 1; }
+	@mkdir -p build/plots build/home/.xschem doc/plots
+	@rm -f build/plots/$*.svg $@
+	HOME=$(CURDIR)/build/home xschem -x -q --rcfile xschem/xschemrc \
+	    --tcl 'set plot_target build/plots/$*.svg' --script layout/plot_schematic.tcl $<
+	@test -s build/plots/$*.svg || { echo "xschem wrote no SVG of $*"; exit 1; }
+	rsvg-convert -b white -o $@ build/plots/$*.svg
+	@test -s $@ || { echo "rsvg-convert wrote no PNG of $*"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Main job: function and supply rejection at the typical corner
