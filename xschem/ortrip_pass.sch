@@ -8,102 +8,166 @@ K {}
 V {}
 S {}
 E {}
-T {4.4 mm at 0.5 um: 25 mA at VSD 0.6 V, slow_cold} 60 -70 0 0 0.2 0.2 {}
-T {0.5 um is the shortest hv PMOS rated for 3.3 V} 60 -50 0 0 0.2 0.2 {}
-T {10 um fingers, 11 blocks of 40} 60 -30 0 0 0.2 0.2 {}
-T {gate wire across the array} 60 90 0 0 0.2 0.2 {}
-C {iopin.sym} -300 -140 0 0 {name=p1 lab=VIN}
-C {ipin.sym} -300 -110 0 0 {name=p2 lab=G}
-C {iopin.sym} -300 -80 0 0 {name=p3 lab=VOUT}
-C {iopin.sym} -300 -50 0 0 {name=p4 lab=VSS}
-C {iopin.sym} -300 -20 0 0 {name=p11 lab=ILIM}
-C {opin.sym} -300 10 0 0 {name=p12 lab=LIM}
-C {opin.sym} -300 40 0 0 {name=p13 lab=NEAR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=400u ng=40 m=11 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p5 lab=VIN}
-C {lab_pin.sym} -20 0 0 0 {name=p6 lab=G}
-C {lab_pin.sym} 20 30 0 1 {name=p7 lab=VOUT}
-C {lab_pin.sym} 20 0 0 1 {name=p8 lab=VIN}
-C {sg13g2_pr/cap_cpara.sym} 0 120 0 0 {name=C1 model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 0 90 0 0 {name=p9 lab=G}
-C {lab_pin.sym} 0 150 0 0 {name=p10 lab=VSS}
-T {1/1000 of M1, same source and gate} 60 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MSNS l=0.5u w=4.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 280 0 1 {name=p101 lab=SD}
-C {lab_pin.sym} -20 250 0 0 {name=p102 lab=G}
-C {lab_pin.sym} 20 220 0 1 {name=p103 lab=VIN}
-C {lab_pin.sym} 20 250 0 1 {name=p104 lab=VIN}
-T {sense diode, 2 um against drain-induced lowering} 360 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 250 0 0 {name=MD1 l=2u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 220 0 1 {name=p105 lab=SD}
-C {lab_pin.sym} 280 250 0 0 {name=p106 lab=SD}
-C {lab_pin.sym} 320 280 0 1 {name=p107 lab=VSS}
-C {lab_pin.sym} 320 250 0 1 {name=p108 lab=VSS}
-T {one finger of MD1, 1/10} 660 170 0 0 0.2 0.2 {}
-T {ten fingers} 960 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 250 0 0 {name=MD2 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=p109 lab=P}
-C {lab_pin.sym} 580 250 0 0 {name=p110 lab=SD}
-C {lab_pin.sym} 620 280 0 1 {name=p111 lab=VSS}
-C {lab_pin.sym} 620 250 0 1 {name=p112 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MPD l=2u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 280 0 1 {name=p113 lab=P}
-C {lab_pin.sym} 880 250 0 0 {name=p114 lab=P}
-C {lab_pin.sym} 920 220 0 1 {name=p115 lab=VIN}
-C {lab_pin.sym} 920 250 0 1 {name=p116 lab=VIN}
-T {1/10 of MPD, sense current into LIM} 1260 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 250 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 280 0 1 {name=p117 lab=LIM}
-C {lab_pin.sym} 1180 250 0 0 {name=p118 lab=P}
-C {lab_pin.sym} 1220 220 0 1 {name=p119 lab=VIN}
-C {lab_pin.sym} 1220 250 0 1 {name=p120 lab=VIN}
-T {2 uA from VREF over rppd} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MNR l=2u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=p121 lab=ILIM}
-C {lab_pin.sym} -20 500 0 0 {name=p122 lab=ILIM}
-C {lab_pin.sym} 20 530 0 1 {name=p123 lab=VSS}
-C {lab_pin.sym} 20 500 0 1 {name=p124 lab=VSS}
-T {0.89 uA, sets I_LIM near 90 mA} 360 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MREF l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 470 0 1 {name=p125 lab=LIM}
-C {lab_pin.sym} 280 500 0 0 {name=p126 lab=ILIM}
-C {lab_pin.sym} 320 530 0 1 {name=p127 lab=VSS}
-C {lab_pin.sym} 320 500 0 1 {name=p128 lab=VSS}
-T {50 kOhm, zero of the limit loop near 0.8 MHz} 660 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=RZ w=1e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 470 0 0 {name=p129 lab=LIM}
-C {lab_pin.sym} 600 530 0 0 {name=p130 lab=LZ}
-T {4 pF, integrates the excess sense current, slow enough that the released limit leads the SA} 960 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CS model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 470 0 0 {name=p131 lab=LZ}
-C {lab_pin.sym} 900 530 0 0 {name=p132 lab=VSS}
-T {copy of MPS} 60 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MPS2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 780 0 1 {name=p201 lab=NEAR}
-C {lab_pin.sym} -20 750 0 0 {name=p202 lab=P}
-C {lab_pin.sym} 20 720 0 1 {name=p203 lab=VIN}
-C {lab_pin.sym} 20 750 0 1 {name=p204 lab=VIN}
-T {0.7 x MREF, NEAR rises at 0.7 I_LIM and throttles the ramp} 360 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MREF2 l=2u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 720 0 1 {name=p205 lab=NEAR}
-C {lab_pin.sym} 280 750 0 0 {name=p206 lab=ILIM}
-C {lab_pin.sym} 320 780 0 1 {name=p207 lab=VSS}
-C {lab_pin.sym} 320 750 0 1 {name=p208 lab=VSS}
-T {fast path, 2.5 x MPS; a 10 x copy rang the limit at slow_cold} 60 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPS3 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=p301 lab=Q}
-C {lab_pin.sym} -20 1000 0 0 {name=p302 lab=P}
-C {lab_pin.sym} 20 970 0 1 {name=p303 lab=VIN}
-C {lab_pin.sym} 20 1000 0 1 {name=p304 lab=VIN}
-T {3.125 x MREF, Q rises above 1.25 I_LIM} 360 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MREF3 l=2u w=6.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=p305 lab=Q}
-C {lab_pin.sym} 280 1000 0 0 {name=p306 lab=ILIM}
-C {lab_pin.sym} 320 1030 0 1 {name=p307 lab=VSS}
-C {lab_pin.sym} 320 1000 0 1 {name=p308 lab=VSS}
-T {one way into LIM, only above 1.25 I_LIM} 660 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MQ l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=p309 lab=Q}
-C {lab_pin.sym} 580 1000 0 0 {name=p310 lab=Q}
-C {lab_pin.sym} 620 1030 0 1 {name=p311 lab=LIM}
-C {lab_pin.sym} 620 1000 0 1 {name=p312 lab=VSS}
+N -900 -360 -400 -360 {lab=VIN}
+N -400 -360 20 -360 {lab=VIN}
+N 20 -360 240 -360 {lab=VIN}
+N 240 -360 780 -360 {lab=VIN}
+N 780 -360 1040 -360 {lab=VIN}
+N 1040 -360 1380 -360 {lab=VIN}
+N 1380 -360 1580 -360 {lab=VIN}
+N -900 340 -660 340 {lab=VSS}
+N -660 340 20 340 {lab=VSS}
+N 20 340 240 340 {lab=VSS}
+N 240 340 580 340 {lab=VSS}
+N 580 340 780 340 {lab=VSS}
+N 780 340 1040 340 {lab=VSS}
+N 1040 340 1160 340 {lab=VSS}
+N 1160 340 1380 340 {lab=VSS}
+N 1380 340 1560 340 {lab=VSS}
+N 1560 340 1580 340 {lab=VSS}
+N -400 -360 -400 -190 {lab=VIN}
+N -400 -190 -400 -160 {lab=VIN}
+N -900 -160 -660 -160 {lab=G}
+N -660 -160 -440 -160 {lab=G}
+N -400 -130 -400 -60 {lab=VOUT}
+N -400 -60 -240 -60 {lab=VOUT}
+N -660 -160 -660 40 {lab=G}
+N -660 40 -660 90 {lab=G}
+N -660 150 -660 340 {lab=VSS}
+N 20 -360 20 -190 {lab=VIN}
+N 20 -190 20 -160 {lab=VIN}
+N -660 40 -80 40 {lab=G}
+N -80 -160 -80 40 {lab=G}
+N -80 -160 -20 -160 {lab=G}
+N 20 190 20 340 {lab=VSS}
+N 20 160 20 190 {lab=VSS}
+N 20 -130 20 20 {lab=SD}
+N 20 20 20 90 {lab=SD}
+N 20 90 20 130 {lab=SD}
+N 20 90 100 90 {lab=SD}
+N 100 90 100 160 {lab=SD}
+N 240 190 240 340 {lab=VSS}
+N 240 160 240 190 {lab=VSS}
+N 60 160 100 160 {lab=SD}
+N 100 160 200 160 {lab=SD}
+N 240 -360 240 -190 {lab=VIN}
+N 240 -190 240 -160 {lab=VIN}
+N 240 -130 240 -90 {lab=P}
+N 240 -90 240 20 {lab=P}
+N 240 20 240 130 {lab=P}
+N 240 -90 310 -90 {lab=P}
+N 310 -160 310 -90 {lab=P}
+N 280 -160 310 -160 {lab=P}
+N 780 -360 780 -190 {lab=VIN}
+N 780 -190 780 -160 {lab=VIN}
+N 1040 -360 1040 -190 {lab=VIN}
+N 1040 -190 1040 -160 {lab=VIN}
+N 1380 -360 1380 -190 {lab=VIN}
+N 1380 -190 1380 -160 {lab=VIN}
+N 310 -160 700 -160 {lab=P}
+N 700 -160 740 -160 {lab=P}
+N 700 -160 700 -80 {lab=P}
+N 700 -80 960 -80 {lab=P}
+N 960 -80 1300 -80 {lab=P}
+N 1300 -160 1300 -80 {lab=P}
+N 1300 -160 1340 -160 {lab=P}
+N 960 -160 960 -80 {lab=P}
+N 960 -160 1000 -160 {lab=P}
+N 580 190 580 340 {lab=VSS}
+N 580 160 580 190 {lab=VSS}
+N 780 190 780 340 {lab=VSS}
+N 780 160 780 190 {lab=VSS}
+N 1040 190 1040 340 {lab=VSS}
+N 1040 160 1040 190 {lab=VSS}
+N 1380 190 1380 340 {lab=VSS}
+N 1380 160 1380 190 {lab=VSS}
+N 580 90 580 130 {lab=ILIM}
+N 580 90 650 90 {lab=ILIM}
+N 650 90 650 160 {lab=ILIM}
+N 620 160 650 160 {lab=ILIM}
+N 650 160 650 250 {lab=ILIM}
+N 650 250 720 250 {lab=ILIM}
+N 720 250 980 250 {lab=ILIM}
+N 980 250 1320 250 {lab=ILIM}
+N 1320 160 1320 250 {lab=ILIM}
+N 1320 160 1340 160 {lab=ILIM}
+N 720 160 720 250 {lab=ILIM}
+N 720 160 740 160 {lab=ILIM}
+N 980 160 980 250 {lab=ILIM}
+N 980 160 1000 160 {lab=ILIM}
+N 540 90 580 90 {lab=ILIM}
+N 780 -130 780 20 {lab=NEAR}
+N 780 20 780 130 {lab=NEAR}
+N 1040 -130 1040 -20 {lab=Q}
+N 1040 -20 1040 20 {lab=Q}
+N 1040 20 1040 130 {lab=Q}
+N 1380 -130 1380 -40 {lab=LIM}
+N 1380 -40 1380 20 {lab=LIM}
+N 1380 20 1380 130 {lab=LIM}
+N 1040 20 1100 20 {lab=Q}
+N 1100 20 1130 20 {lab=Q}
+N 1160 -50 1160 -20 {lab=Q}
+N 1100 -50 1160 -50 {lab=Q}
+N 1100 -50 1100 20 {lab=Q}
+N 1190 20 1380 20 {lab=LIM}
+N 1160 20 1160 340 {lab=VSS}
+N 1380 -40 1560 -40 {lab=LIM}
+N 1560 -40 1560 -10 {lab=LIM}
+N 1560 50 1560 110 {lab=LZ}
+N 1560 110 1560 130 {lab=LZ}
+N 1560 190 1560 340 {lab=VSS}
+N 1560 -40 1960 -40 {lab=LIM}
+T {4.4 mm at 0.5 um: 25 mA at VSD 0.6 V, slow_cold} -390 -300 0 0 0.2 0.2 {}
+T {0.5 um is the shortest hv PMOS rated for 3.3 V} -390 -285 0 0 0.2 0.2 {}
+T {10 um fingers, 11 blocks of 40} -390 -270 0 0 0.2 0.2 {}
+T {gate wire across the array} -645 150 0 0 0.2 0.2 {}
+T {1/1000 of M1, same source and gate} 30 -270 0 0 0.2 0.2 {}
+T {sense diode, 2 um against
+drain-induced lowering} -150 205 0 0 0.2 0.2 {}
+T {one finger of MD1, 1/10} 235 205 0 0 0.2 0.2 {}
+T {ten fingers} 160 -120 0 0 0.2 0.2 {}
+T {copy of MPS} 790 -270 0 0 0.2 0.2 {}
+T {fast path, 2.5 x MPS; a 10 x copy
+rang the limit at slow_cold} 1050 -270 0 0 0.2 0.2 {}
+T {1/10 of MPD, sense current into LIM} 1390 -270 0 0 0.2 0.2 {}
+T {2 uA from VREF over rppd} 420 205 0 0 0.2 0.2 {}
+T {0.7 x MREF, NEAR rises at 0.7 I_LIM
+and throttles the ramp} 795 205 0 0 0.2 0.2 {}
+T {3.125 x MREF, Q rises above 1.25 I_LIM} 1055 205 0 0 0.2 0.2 {}
+T {0.89 uA, sets I_LIM near 90 mA} 1395 205 0 0 0.2 0.2 {}
+T {one way into LIM,
+only above 1.25 I_LIM} 1210 35 0 0 0.2 0.2 {}
+T {50 kOhm, zero of the limit
+loop near 0.8 MHz} 1700 -10 0 0 0.2 0.2 {}
+T {4 pF, integrates the excess sense current,
+slow enough that the released limit
+leads the SA} 1700 125 0 0 0.2 0.2 {}
+C {iopin.sym} -900 -360 0 1 {name=p1 lab=VIN}
+C {ipin.sym} -900 -160 0 0 {name=p2 lab=G}
+C {iopin.sym} -240 -60 0 0 {name=p3 lab=VOUT}
+C {iopin.sym} -900 340 0 1 {name=p4 lab=VSS}
+C {iopin.sym} -900 220 0 1 {name=p11 lab=ILIM}
+C {opin.sym} 1960 -40 0 0 {name=p12 lab=LIM}
+C {opin.sym} 1960 0 0 0 {name=p13 lab=NEAR}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -160 0 0 {name=M1 l=0.5u w=400u ng=40 m=11 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -660 120 0 0 {name=C1 model=cparasitic C=200f spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=MSNS l=0.5u w=4.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 160 0 1 {name=MD1 l=2u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 160 0 0 {name=MD2 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -160 0 1 {name=MPD l=2u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -160 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 160 0 1 {name=MNR l=2u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 160 0 0 {name=MREF l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1560 20 0 0 {name=RZ w=1e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1560 160 0 0 {name=CS model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -160 0 0 {name=MPS2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 160 0 0 {name=MREF2 l=2u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -160 0 0 {name=MPS3 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 160 0 0 {name=MREF3 l=2u w=6.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 0 3 1 {name=MQ l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 20 20 0 1 {name=l1 lab=SD}
+C {lab_wire.sym} 240 20 0 1 {name=l2 lab=P}
+C {lab_pin.sym} 540 90 0 0 {name=l3 lab=ILIM}
+C {lab_wire.sym} 780 20 0 1 {name=l4 lab=NEAR}
+C {lab_wire.sym} 1040 -20 0 1 {name=l5 lab=Q}
+C {lab_wire.sym} 1560 110 0 1 {name=l6 lab=LZ}
