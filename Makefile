@@ -47,8 +47,18 @@ LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 SCHEMATIC_PLOTS := $(CELLS:%=doc/plots/schematic_%.png)
 
-.PHONY: plots
-plots: doc/plots/ortrip_core_layout.png $(SCHEMATIC_PLOTS)
+CURVES := psr load_step startup current_limit loop_gain loop_phase
+RUN    ?= build/signoff/ortrip
+
+.PHONY: plots curves
+plots: doc/plots/ortrip_core_layout.png $(SCHEMATIC_PLOTS) curves
+
+# Datasheet curves from the records of the last sign-off run (make check),
+# the supply rejection from the model in Icarus at every corner
+curves: benches/curves.tcl benches/plot.tcl model/model.tcl model/ortrip.sv
+	@test -f $(RUN)/report.json || { echo "no sign-off run in $(RUN): run make check first"; exit 1; }
+	@command -v rsvg-convert > /dev/null || { echo "rsvg-convert not found (librsvg2-bin)"; exit 1; }
+	tclsh benches/curves.tcl $(RUN) doc/plots
 
 doc/plots/ortrip_core_layout.png: build/layout/ortrip_core.gds layout/plot_layout.py
 	@mkdir -p doc/plots
@@ -65,6 +75,20 @@ doc/plots/schematic_%.png: xschem/%.sch xschem/xschemrc layout/plot_schematic.tc
 	@test -s build/plots/$*.svg || { echo "xschem wrote no SVG of $*"; exit 1; }
 	rsvg-convert -b white -o $@ build/plots/$*.svg
 	@test -s $@ || { echo "rsvg-convert wrote no PNG of $*"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Behavioural model: Icarus and Verilator, and its self-checking testbench
+# ----------------------------------------------------------------------------
+MODEL := model/ortrip.sv
+
+.PHONY: model
+model: $(MODEL) model/ortrip_tb.sv model/ripple_tb.sv
+	@mkdir -p build/model
+	verilator --lint-only -Wall --timing --top-module ortrip_tb $(MODEL) model/ortrip_tb.sv
+	verilator --lint-only -Wall --timing --top-module ripple_tb $(MODEL) model/ripple_tb.sv
+	iverilog -g2012 -o build/model/ortrip_tb.vvp $(MODEL) model/ortrip_tb.sv
+	vvp -n build/model/ortrip_tb.vvp | tee build/model/ortrip_tb.log
+	@grep -q 'ortrip_tb: every check passed' build/model/ortrip_tb.log
 
 # ----------------------------------------------------------------------------
 # Main job: function and supply rejection at the typical corner
@@ -113,6 +137,24 @@ $(REVIEW)/review.toml: signoff/ortrip.toml
 	@mkdir -p $(REVIEW)
 	{ cat $<; printf '\n[[bench]]\nname = "psr_coupling"\ncommand = "tclsh benches/run.tcl psr_coupling 25m"\ncell = ["ortrip_bias", "ortrip_error_amp", "ortrip_core", "ortrip_pass"]\n'; } > $@
 
+# The main loop's margin on other boards: capacitor, ESR, ESL and the length
+# of the force and sense traces, one at a time
+BOARDS := cout_2u2:board_cout=2.2u cout_10u:board_cout=10u esr_2m:board_esr=2m \
+          esr_50m:board_esr=50m esl_1n:board_esl=1n trace_0mm5:board_trace_mm=0.5 \
+          trace_10mm:board_trace_mm=10
+
+$(REVIEW)/board.toml: signoff/ortrip.toml Makefile
+	@mkdir -p $(REVIEW)
+	{ cat $<; for board in $(BOARDS); do \
+	    printf '\n[[bench]]\nname = "stb_loop_%s"\ncommand = "tclsh benches/run.tcl stb_loop 0.1m,1m,10m,25m -- %s"\ncell = ["ortrip_bias", "ortrip_error_amp", "ortrip_core", "ortrip_pass"]\n' \
+	        $${board%%:*} $${board#*:}; done; } > $@
+
+.PHONY: review-board
+review-board: netlist layout $(REVIEW)/board.toml
+	signoff sim $(REVIEW)/board.toml $(foreach board,$(BOARDS),stb_loop_$(firstword $(subst :, ,$(board)))) \
+	    --corner typical,slow_cold --samples 0 -j 6 --out $(REVIEW)/board
+	@cat $(REVIEW)/board/spec/table.md
+
 .PHONY: review-ff-lead review-coupling
 review-ff-lead: netlist $(REVIEW)/no_lead/ortrip_core.spice $(REVIEW)/no_lead.toml
 	@for corner in $(REVIEWS); do \
@@ -138,7 +180,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	tclsh tests/all.tcl build/tests
 
-check: netlist layout test
+check: netlist layout model test
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

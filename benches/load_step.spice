@@ -30,5 +30,8 @@ meas tran down_before avg v(vout) from=54u to=55u
 meas tran down_min    min v(vout) from=55u to=105u
 meas tran down_max    max v(vout) from=55u to=105u
 print up_before up_min up_max down_before down_min down_max > load_step.rec
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.dat v(vout)
 .endc
 .end

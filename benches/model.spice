@@ -98,7 +98,7 @@ wrdata closed.dat v(vout) v(vin)
 alter vsupply ac = 0
 
 * DC regulation against VIN and load
-dc vsupply 1.8 3.3 0.05
+dc vsupply 1.75 3.35 0.05
 wrdata line.dat v(vout)
 dc iload 25m 0.1m -0.1m
 wrdata load.dat v(vout)

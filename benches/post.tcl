@@ -175,7 +175,7 @@ proc post::psr {folder} {
         [dict get $table v(vout)] 1e6 $t0_1 10]
     set table [measure::read_table [file join $folder psr_10mhz.dat] {time v(vin) v(vout)}]
     set tran_10 [measure::psr_db [dict get $table time] [dict get $table v(vin)] \
-        [dict get $table v(vout)] 1e7 $t0_10 20]
+        [dict get $table v(vout)] 1e7 $t0_10 10]
 
     measure::figure psr_1mhz_db $tran_1
     measure::figure psr_10mhz_db $tran_10

@@ -57,14 +57,14 @@ wrdata psr_1mhz.dat v(vin) v(vout)
 let tran_t0_1mhz = 10e-6
 print tran_t0_1mhz >> psr.rec
 
-* 10 MHz: 100 points a period, twenty periods after 3 us
+* 10 MHz: 100 points a period, ten periods after 2 us
 alterparam ripple_hz = 10e6
 reset
 option reltol=1e-6 vntol=1e-10 abstol=1e-14
-tran 1n 5u 0 1n
+tran 1n 3u 0 1n
 linearize v(vin) v(vout)
 wrdata psr_10mhz.dat v(vin) v(vout)
-let tran_t0_10mhz = 3e-6
+let tran_t0_10mhz = 2e-6
 print tran_t0_10mhz >> psr.rec
 .endc
 .end

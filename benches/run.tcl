@@ -1,7 +1,7 @@
 # ============================================================================
 # run.tcl  Bench deck run from a settled operating point
 # ============================================================================
-# Usage: tclsh benches/run.tcl BENCH LOADS [PARAM=VALUE ...]
+# Usage: tclsh benches/run.tcl BENCH LOADS [PARAM=VALUE ...] [-- PARAM=VALUE ...]
 #
 # Newton reaches this regulator's operating point only from close by, and a
 # hint written for the schematic names nets that the extracted core renames.
@@ -12,7 +12,8 @@
 # same transient steps an extra sink at VOUT to each heavier load of the
 # comma-separated LOADS, given in rising order. Every node voltage it
 # reaches becomes a .nodeset of the deck itself, picked by the parameter
-# load, and the deck then runs as written. Run by signoff as a command
+# load, and the deck then runs as written. Parameters after -- (a board of
+# another capacitor, say) hold in both runs. Run by signoff as a command
 # bench, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
 
 set here [file dirname [file normalize [info script]]]
@@ -234,7 +235,7 @@ proc run::nodesets {loads settled} {
     return [join $lines \n]
 }
 
-proc run::bench {bench loads overrides} {
+proc run::bench {bench loads overrides {shared {}}} {
     variable settle_time
     variable settle_step
     variable ramp_time
@@ -247,6 +248,9 @@ proc run::bench {bench loads overrides} {
     variable ::root
     set folder [environment SIGNOFF_DIR]
     lassign [split_deck [file join $root benches $bench.spice]] circuit control
+    if {[llength $shared] > 0} {
+        append circuit "\n.param [join $shared { }]\n"
+    }
     set head [deck_head "ortrip $bench"]
 
     # A start into a heavy ideal sink is slow and may not settle, so the
@@ -329,9 +333,15 @@ proc run::bench {bench loads overrides} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set overrides [lassign $argv bench loads]
+    set shared {}
+    set split [lsearch -exact $overrides --]
+    if {$split >= 0} {
+        set shared [lrange $overrides [expr {$split + 1}] end]
+        set overrides [lrange $overrides 0 [expr {$split - 1}]]
+    }
     if {$bench eq "" || $loads eq "" || [info commands post::$bench] eq ""} {
-        puts stderr "usage: tclsh benches/run.tcl BENCH LOADS \[PARAM=VALUE ...\]"
+        puts stderr "usage: tclsh benches/run.tcl BENCH LOADS \[PARAM=VALUE ...\] \[-- PARAM=VALUE ...\]"
         exit 1
     }
-    measure::run { run::bench $bench [split $loads ,] $overrides }
+    measure::run { run::bench $bench [split $loads ,] $overrides $shared }
 }

@@ -13,7 +13,7 @@ namespace eval fit {
     variable reference  1e6
     variable floor      0.03
     variable tolerance  0.005
-    variable iterations 20
+    variable iterations 12
     variable max_order  8
     variable low        1e4
     variable high       3e7

@@ -151,7 +151,6 @@ module ortrip #(
     function automatic void read_params();
         int    fd, n, block, seen;
         string key, name;
-        string comment = "";
         real   n0, n1, n2, d0, d1, d2;
         fd = $fopen(PARAMS, "r");
         if (fd == 0) $fatal(1, "ortrip: cannot open %s", PARAMS);
@@ -162,7 +161,7 @@ module ortrip #(
             if (n != 1) break;
             if (key.substr(0, 0) == "#") begin
                 // comment to the end of the line
-                n = $fgets(comment, fd);
+                while (!$feof(fd) && $fgetc(fd) != 10) ;
                 continue;
             end
             if (key == "vin0") begin
