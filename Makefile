@@ -48,7 +48,8 @@ LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 SCHEMATIC_PLOTS := $(CELLS:%=doc/plots/schematic_%.png)
 
 CURVES := psr load_step startup current_limit loop_gain loop_phase
-RUN    ?= build/signoff/ortrip
+RUN      ?= build/signoff/ortrip
+RUN_NAME ?= the sign-off run in $(RUN)
 
 .PHONY: plots curves
 plots: doc/plots/ortrip_core_layout.png $(SCHEMATIC_PLOTS) curves
@@ -58,7 +59,7 @@ plots: doc/plots/ortrip_core_layout.png $(SCHEMATIC_PLOTS) curves
 curves: benches/curves.tcl benches/plot.tcl model/model.tcl model/ortrip.sv
 	@test -f $(RUN)/report.json || { echo "no sign-off run in $(RUN): run make check first"; exit 1; }
 	@command -v rsvg-convert > /dev/null || { echo "rsvg-convert not found (librsvg2-bin)"; exit 1; }
-	tclsh benches/curves.tcl $(RUN) doc/plots
+	tclsh benches/curves.tcl $(RUN) doc/plots "$(RUN_NAME)"
 
 doc/plots/ortrip_core_layout.png: build/layout/ortrip_core.gds layout/plot_layout.py
 	@mkdir -p doc/plots

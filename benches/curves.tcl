@@ -1,12 +1,13 @@
 # ============================================================================
 # curves.tcl  Datasheet curves from a sign-off run's records
 # ============================================================================
-# Usage: tclsh benches/curves.tcl RUN OUT
+# Usage: tclsh benches/curves.tcl RUN OUT [NAME]
 #
 # RUN is the out folder of `signoff run signoff/ortrip.toml` (its spec/
 # holds a folder for each bench run), OUT the folder for the PNGs. The PSR
 # curves are the model's, run in Icarus from each corner's fitted
 # parameters, with the transistors' .ac curve of the same run at typical.
+# NAME says in each plot which run made it.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -89,14 +90,16 @@ proc curves::psr {run scratch out caption} {
         close $handle
         set held [file join $scratch held_$corner.params]
         held_params $params $held
-        foreach feed {working held} file [list $params $held] dash {{} {5,4}} {
+        foreach feed {working {held still}} file [list $params $held] dash {{} {5,4}} {
             set values {}
             foreach frequency $frequencies {
-                set value [model::psr_db $scratch $file $levels $frequency]
+                # 200 steps a period: the bilinear map then moves a
+                # frequency by less than 1e-4 of itself
+                set value [model::psr_db $scratch $file $levels $frequency 200]
                 lappend values $value
                 append record "$corner $feed $frequency $value\n"
             }
-            set line [dict create label "$corner, feed-forward $feed" x $frequencies y $values]
+            set line [dict create label "$corner, $feed" x $frequencies y $values]
             if {$dash ne ""} {
                 dict set line dash $dash
             }
@@ -105,12 +108,13 @@ proc curves::psr {run scratch out caption} {
     }
     set table [measure::read_table [file join [folder $run model typical] model_psr.dat] \
         {frequency transistor_db}]
-    lappend series [dict create label "typical, transistors .ac" x [dict get $table frequency] \
+    lappend series [dict create label "typical, transistors" x [dict get $table frequency] \
         y [dict get $table transistor_db] dash {1,3}]
     set handle [open [file join $scratch psr_model.dat] w]
     puts -nonewline $handle $record
     close $handle
-    plot::chart [file join $scratch psr.svg] "Supply rejection, 25 mA, VIN 1.8 V (model)" \
+    plot::chart [file join $scratch psr.svg] \
+        "Supply rejection, 25 mA, VIN 1.8 V: model, feed-forward working and held still" \
         "frequency (Hz)" "PSR (dB)" $series $caption 1
     finish [file join $scratch psr.svg] [file join $out psr.png]
 }
@@ -194,17 +198,20 @@ proc curves::loop {run scratch out caption} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv run out
+    lassign $argv run out name
     if {$run eq "" || $out eq ""} {
-        puts stderr "usage: tclsh benches/curves.tcl RUN OUT"
+        puts stderr "usage: tclsh benches/curves.tcl RUN OUT \[NAME\]"
         exit 1
+    }
+    if {$name eq ""} {
+        set name "the records of $run"
     }
     set scratch [file join $root build plots]
     file mkdir $scratch $out
     set commit [exec git -C $root describe --always --dirty]
     measure::run {
         foreach name {load_step startup limit loop psr} {
-            set caption "make plots from the records of $run at $commit, extracted core"
+            set caption "make plots at $commit from $name, summing and feed-forward amplifiers extracted"
             if {$name eq "psr"} {
                 append caption ", model runs in Icarus"
             }

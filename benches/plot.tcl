@@ -6,7 +6,7 @@ namespace eval plot {
     variable width  720
     variable height 440
     variable left   78
-    variable right  170
+    variable right  190
     variable top    40
     variable bottom 78
     variable colours {#1f5fa8 #c0392b #2e8b57 #8e44ad #d68910 #17a2b8 #7f8c8d #34495e}

@@ -481,3 +481,87 @@ signoff/pending as crossed_cold_limit.
 10.2 Cold ringing of the limit
    The 2.5 x fast path of note 8.11 still lets the shorted current fall 11.4
    and 7.0 % below its settled value at two cold crossings. Not traced.
+
+11 Behavioural model
+--------------------
+
+The figures of this section come from the model bench (`signoff sim
+signoff/ortrip.toml model`, extracted core, no mismatch) run while the model
+was written, on commits df0433c to 39337cb, and from the same deck run by
+hand with its fixtures changed. They are named "design-time" in the
+datasheet.
+
+11.1 Decomposition of the supply rejection
+   The model's PSR is (Pv + Pg (Af As + D)) / (1 + T), with Pv and Pg the
+   output's response to VIN and to the gate with the gate forced through
+   1 F, Af, As and D the feed-forward amplifier, the summing amplifier and
+   the gate's own supply feed with the sense pin held still through 1 F and
+   1 GH, and T the return ratio at the sense pin by Tian's probe. Composed
+   from the raw .ac records at typical it matched the closed regulator's
+   .ac PSR within 0.01 dB from 10 kHz to 30 MHz, so the error of the model
+   is that of its fits. The cancellation is deep: at 1 MHz 1 + Pg A / Pv is
+   -28.6 dB, so the fits of Pg, Af, As and D must hold the gate ripple to
+   about 1 % and 0.5 degree there.
+
+11.2 Supply feed needs eight poles
+   D rises from 0.002 at 10 kHz to 0.93 at 4 MHz (VIN reaches the gate
+   through the pass device's gate capacitance against the summing
+   amplifier's output impedance). A fit by absolute error left 24 % error
+   at 1 MHz, and a fit by relative error was worse, being held by the small
+   values at low frequency. Each point is now weighted by 1 / max(|H|, 3 %
+   of the largest |H|); D then fits with eight poles and zeros at 0.06 %,
+   and the composed model at typical matched the transistors within 0.13 dB
+   over the band.
+
+11.3 Ripple through the regulation tables
+   The first model run in Icarus read 80.8 dB at 1 MHz against 77.8 dB
+   from the transistors and 102 dB against 87 dB at 100 kHz, while the
+   same sections evaluated as a transfer function and as their bilinear
+   discretisation both agreed with the transistors. The line table of the
+   DC sweep was applied to VIN at once, with a slope of -85 dB on one side
+   of the fitted point and none on the other (the table began at 1.8 V), a
+   ripple of the size of the regulator's own. The tables now see VIN and the
+   load through a 10 Hz low-pass, and the DC part of the fitted blocks is
+   taken out through the same low-pass, so that a ripple reaches VOUT
+   through the fitted blocks alone. The line sweep starts at 1.75 V. The
+   model then read 77.93 dB against 77.85 dB.
+
+11.4 Poles on z = -1
+   A first-order or constant section, transformed as a biquad, had a pole
+   and a zero at z = -1, left to cancel in rounding. Each section is now
+   transformed at its own order. It did not cause 11.3.
+
+11.5 Planted ratio fault too weak
+   A strap across one Rs3 unit (Rs3 from 2.35 to 1.35 units, gate ripple
+   1.78 times VIN) left the model's PSR at 1 MHz at 53.8 dB at typical, the
+   transistors 53.8 dB as well, above the 50 dB of the model's own row. The
+   planted fault rs3_units_strapped straps both full units instead (Rs3 the
+   trim segment alone, gate gain from VFF 17): 44.3 dB at typical and
+   40.0 dB at slow_hot, model and transistors within 0.04 dB. So a ratio
+   slip of one unit in Rs3 is not caught by the 50 dB rows at typical; it
+   costs 24 dB.
+
+12 Time of a CI pass
+--------------------
+
+12.1 A regular expression took half a minute a run
+   The settling run's ASCII raw file (1916 vectors, three points) was split
+   by a Tcl regular expression with a non-greedy group followed by a greedy
+   one, which took 28 s on every command bench run, 5500 s of the CI run of
+   commit 0aa93c2. It is split by string search now in 30 ms, with the same
+   node voltages to the last digit.
+
+12.2 Settling steps of 1 us
+   The settling start with steps of at most 1 us gave the same node voltages
+   as with 200 ns within 0.3 uV at slow_cold 3.3 V and fast_hot 1.8 V in
+   40 % of the time, but 6 of the 32 regulation runs at slow_cold stopped
+   with a timestep too small at the VIN trace near 23 us. PWL points every
+   200 ns up to the end of the supply's fall, to hold the step short during
+   the start only, made each settling run take 42 to 48 s against 21.7 s,
+   since ngspice cuts its step at every breakpoint. The step stays at
+   200 ns.
+
+12.3 Shorter 10 MHz transient
+   The 10 MHz transient of the psr bench (stretch row only) now takes ten
+   periods after 2 us in place of twenty after 3 us. At typical it read
+   32.38 dB against 32.32 dB from .ac in the same run.

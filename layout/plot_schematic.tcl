@@ -67,11 +67,34 @@ set top    [expr {[tcl::mathfunc::min {*}$ys] - 10}]
 set width  [expr {[tcl::mathfunc::max {*}$xs] + 10 - $left}]
 set height [expr {[tcl::mathfunc::max {*}$ys] + 10 - $top}]
 
-# Page cropped to the drawing, at most 1600 px wide
-set zoom [expr {min(1.5, 1600.0 / $width)}]
-set page [format {width="%d" height="%d" viewBox="%g %g %g %g"} [expr {round($width * $zoom)}] \
-    [expr {round($height * $zoom)}] $left $top $width $height]
-regsub {width="[0-9]+" height="[0-9]+"} $svg $page svg
+# Page cropped to the drawing, at most 1600 px wide. A sheet more than
+# about five times as wide as it is high is cut into panels stacked one
+# under the other, each a little wider than its share so no device is lost
+# at a cut.
+set panels [expr {max(1, int(ceil($width / (2.4 * $height))))}]
+if {$panels == 1} {
+    set zoom [expr {min(1.5, 1600.0 / $width)}]
+    set page [format {width="%d" height="%d" viewBox="%g %g %g %g"} [expr {round($width * $zoom)}] \
+        [expr {round($height * $zoom)}] $left $top $width $height]
+    regsub {width="[0-9]+" height="[0-9]+"} $svg $page svg
+} else {
+    if {![regexp {^(.*?)<svg[^>]*>(.*)</svg>\s*$} $svg -> prolog body]} {
+        error "no svg element in the export of $plot_target"
+    }
+    set share [expr {$width / $panels}]
+    set panel_width [expr {1.1 * $share}]
+    set zoom [expr {min(1.5, 1600.0 / $panel_width)}]
+    set pixels_w [expr {round($panel_width * $zoom)}]
+    set pixels_h [expr {round($height * $zoom)}]
+    set svg "$prolog<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$pixels_w\" height=\"[expr {$pixels_h * $panels}]\">\n"
+    for {set panel 0} {$panel < $panels} {incr panel} {
+        set x [expr {$left + $panel * $share - 0.05 * $share}]
+        append svg [format {<svg x="0" y="%d" width="%d" height="%d" viewBox="%g %g %g %g">} \
+            [expr {$panel * $pixels_h}] $pixels_w $pixels_h $x $top $panel_width $height]
+        append svg $body "</svg>\n"
+    }
+    append svg "</svg>\n"
+}
 set file [open $plot_target w]
 puts -nonewline $file $svg
 close $file

@@ -194,15 +194,16 @@ proc model::write_params {path levels sections source} {
 # Model runs
 # ----------------------------------------------------------------------------
 
-# PSR of the model in dB at one frequency, from a 20 mV sine in Icarus
-proc model::psr_db {folder params levels frequency} {
+# PSR of the model in dB at one frequency, from a 20 mV sine in Icarus, the
+# model stepping `steps` times a period (a multiple of 200)
+proc model::psr_db {folder params levels frequency {steps 1000}} {
     variable here
-    set step [expr {1e9 / $frequency / 1000.0}]
+    set step [expr {1e9 / $frequency / $steps}]
     set name [format "ripple_%.6g" $frequency]
     set binary [file join $folder $name.vvp]
     set record [file join $folder $name.dat]
-    exec iverilog -g2012 -o $binary -P ripple_tb.STEP=$step -P ripple_tb.PARAMS="$params" \
-        [file join $here ortrip.sv] [file join $here ripple_tb.sv] 2>@1
+    exec iverilog -g2012 -o $binary -P ripple_tb.STEP=$step -P ripple_tb.STEPS=$steps \
+        -P ripple_tb.PARAMS="$params" [file join $here ortrip.sv] [file join $here ripple_tb.sv] 2>@1
     file delete $record
     set output [exec vvp -n $binary +frequency=$frequency +amplitude=0.02 \
         +vin0=[dict get $levels vin0] +load0=[dict get $levels load0] \

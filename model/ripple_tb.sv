@@ -2,13 +2,14 @@
 // ripple_tb.sv  Model run with a sine on VIN, for PSR
 // ============================================================================
 // The sine fades in over two periods as on the transistor bench. The model
-// steps a thousand times a period, and the record holds every fifth step
-// over 20 periods.
+// steps STEPS times a period, and the record holds 200 points a period over
+// 20 periods.
 
 `timescale 1ns / 1ps
 
 module ripple_tb #(
-    parameter real   STEP   = 1.0,                    // ns, a thousandth of the period
+    parameter real   STEP   = 1.0,                    // ns, a period over STEPS
+    parameter int    STEPS  = 1000,                   // a multiple of 200
     parameter        PARAMS = "ortrip_model.params"
 );
 
@@ -44,8 +45,8 @@ module ripple_tb #(
     // half a step after, so neither races the model's own step
     initial begin
         #(STEP / 2.0);
-        for (int n = 0; n <= 20000; n++) begin
-            if (n % 5 == 0)
+        for (int n = 0; n <= 20 * STEPS; n++) begin
+            if (n % (STEPS / 200) == 0)
                 $fdisplay(handle, "%.12e %.12e %.12e", n * STEP * 1.0e-9, vin, vout);
             vin = supply((n + 1) * STEP);
             #(STEP);
