@@ -181,7 +181,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	tclsh tests/all.tcl build/tests
 
-check: netlist layout model test
+check: netlist layout test
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

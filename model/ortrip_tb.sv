@@ -4,7 +4,9 @@
 // Two instances read hand-written parameters with answers known by hand:
 // STEP_PARAMS has flat blocks, no loop and an output impedance of -80 mOhm
 // with a pole at 100 kHz; CANCEL_PARAMS has a cancellation path with one
-// pole at 1 MHz and a flat loop gain of 1.
+// pole at 1 MHz and a flat loop gain of 1. The first model steps every 10 ns
+// and the second every 5 ns (200 steps a period at 1 MHz); the testbench
+// moves its inputs half a nanosecond off the models' steps.
 
 `timescale 1ns / 1ps
 
@@ -19,10 +21,24 @@ module ortrip_tb #(
     real ripple_vin, ripple_vout;
     int  failures = 0;
 
-    ortrip #(.PARAMS(STEP_PARAMS), .LEVEL(1.0e5)) step_model   (.vin(vin), .vref(vref), .iload(iload),
-                                                   .temp(temp), .vout(vout));
-    ortrip #(.PARAMS(CANCEL_PARAMS)) cancel_model (.vin(ripple_vin), .vref(0.6), .iload(0.025),
-                                                   .temp(27.0), .vout(ripple_vout));
+    localparam real STEP_NS   = 10.0;
+    localparam real CANCEL_NS = 5.0;
+    localparam real TAU_NS    = 1.0e9 / (2.0 * PI * 1.0e5);
+
+    ortrip #(.PARAMS(STEP_PARAMS), .STEP(STEP_NS), .LEVEL(1.0e5))
+        step_model (.vin(vin), .vref(vref), .iload(iload), .temp(temp), .vout(vout));
+    ortrip #(.PARAMS(CANCEL_PARAMS), .STEP(CANCEL_NS))
+        cancel_model (.vin(ripple_vin), .vref(0.6), .iload(0.025), .temp(27.0), .vout(ripple_vout));
+
+    // The load step's decay at the time of the last model step before now:
+    // the model first sees the step at its next step and answers half a
+    // step early, as the bilinear transform does.
+    function automatic real decay(real change, real now);
+        real first, last;
+        first = $ceil(change / STEP_NS) * STEP_NS;
+        last  = $floor(now / STEP_NS) * STEP_NS;
+        return 0.001992 * $exp(-(last - first + STEP_NS / 2.0) / TAU_NS);
+    endfunction
 
     task automatic check(string name, real value, real expected, real tolerance);
         if (value > expected + tolerance || value < expected - tolerance || value != value) begin
@@ -36,11 +52,13 @@ module ortrip_tb #(
     // ------------------------------------------------------------------------
     // DC regulation and the load step
     // ------------------------------------------------------------------------
+    real change;
     initial begin
         vin = 1.8;
         vref = 0.6;
         iload = 0.025;
         temp = 27.0;
+        #0.5;
         #20000;
         check("level at the fitted point", vout, 1.2, 1e-9);
 
@@ -68,11 +86,13 @@ module ortrip_tb #(
         #40000;
         check("light load level", vout, 1.201992, 1e-7);
         iload = 0.025;
-        #1;
-        check("just after the step", vout - 1.2, 0.001992, 0.001992 * 0.01);
-        // one time constant of the 100 kHz pole, less the nanosecond above
-        #(1.0e9 / (2.0 * PI * 1.0e5) - 1.0);
-        check("one time constant after the step", vout - 1.2, 0.001992 * 0.36787944, 0.001992 * 0.002);
+        change = $realtime;
+        #(TAU_NS / 10.0);
+        check("a tenth of the time constant after the step", vout - 1.2,
+              decay(change, $realtime), 0.001992 * 0.002);
+        #(TAU_NS * 0.9);
+        check("one time constant after the step", vout - 1.2, decay(change, $realtime), 0.001992 * 0.002);
+        check("one time constant, by hand", vout - 1.2, 0.001992 * 0.36787944, 0.001992 * 0.01);
         #20000;
         check("settled after the step", vout, 1.2, 1e-7);
     end
@@ -81,22 +101,22 @@ module ortrip_tb #(
     // PSR at 1 MHz
     // ------------------------------------------------------------------------
     // A 20 mV sine; the tone of VOUT is taken over ten whole periods after
-    // ten periods of settling, sampled each nanosecond.
+    // ten periods of settling, sampled at each model step.
     real in_cos = 0.0, in_sin = 0.0, out_cos = 0.0, out_sin = 0.0;
     initial begin
         real now, gain, phase;
         ripple_vin = 1.8;
         #0.5;
-        for (int n = 0; n < 20000; n++) begin
-            now = n * 1.0e-9;
-            if (n >= 10000) begin
+        for (int n = 0; n < 4000; n++) begin
+            now = n * CANCEL_NS * 1.0e-9;
+            if (n >= 2000) begin
                 in_cos  += (ripple_vin - 1.8) * $cos(2.0 * PI * 1.0e6 * now);
                 in_sin  += (ripple_vin - 1.8) * $sin(2.0 * PI * 1.0e6 * now);
                 out_cos += (ripple_vout - 1.2) * $cos(2.0 * PI * 1.0e6 * now);
                 out_sin += (ripple_vout - 1.2) * $sin(2.0 * PI * 1.0e6 * now);
             end
-            ripple_vin = 1.8 + 0.02 * $sin(2.0 * PI * 1.0e6 * (now + 1.0e-9));
-            #1;
+            ripple_vin = 1.8 + 0.02 * $sin(2.0 * PI * 1.0e6 * (now + CANCEL_NS * 1.0e-9));
+            #(CANCEL_NS);
         end
         gain = $sqrt(out_cos * out_cos + out_sin * out_sin) / $sqrt(in_cos * in_cos + in_sin * in_sin);
         phase = ($atan2(out_cos, out_sin) - $atan2(in_cos, in_sin)) * 180.0 / PI;
@@ -105,7 +125,7 @@ module ortrip_tb #(
     end
 
     initial begin
-        #300000;
+        #200000;
         if (failures > 0) $fatal(1, "ortrip_tb: %0d checks failed", failures);
         $display("ortrip_tb: every check passed");
         $finish;
