@@ -47,18 +47,19 @@ labels the rows "on the schematic" because the bias, error amplifier and
 pass device stay schematics). The board of the specification is in every
 bench. The runs are:
 
-- (A) `bash .ci/run` on a clean clone of commit 0aa93c2, with nothing but
-  the shared folder beside it, on eight cores: 2601 s (43.4 minutes), both
-  configurations ending `SIGNOFF OPEN`, the planted faults all caught. An
-  earlier clean-clone run of commit 18a485b (empty HOME, CI=true, 2662 s)
-  gave every figure of the table to the last digit. Every figure of the
-  table comes from run A.
+- (C) `bash .ci/run` on a clean clone of commit RUN_C_COMMIT, with nothing but
+  the shared folder beside it, an empty HOME and CI=true, on eight cores:
+  RUN_C_TIME, both configurations ending `SIGNOFF OPEN`, the planted faults
+  all caught. Every figure of the table comes from run C.
 - (B) `make crossed` at the nine crossed corners, without mismatch, and the
   design-time runs of the start-up and limit (design notes, sections 8 and
   9).
+- (D) the design-time runs of the behavioural model and its planted fault
+  (design notes, section 11), and (E) `make review-board`, the main loop on
+  other boards (datasheet, section 2.1).
 
 The core itself is DRC clean and LVS matched (48 devices, 12 ports),
-44,535 um2 in area, with 1027 fF of extracted wiring (run A).
+44,535 um2 in area, with 1027 fF of extracted wiring (run C).
 
 | Row | Limit | Worst | Bench, corner |
 |-----|-------|-------|---------------|
@@ -75,8 +76,9 @@ The core itself is DRC clean and LVS matched (48 devices, 12 ports),
 | pm_ff_amp | at least 45 deg | 57.4 deg | stb_amps, typical |
 | startup | at most 200 us | 141.2 us | startup, slow_hot |
 | bias_startup | at most 20 us | 6.87 us | bias_startup, slow_cold |
-| model_psr | at most 4 dB | not built | |
+| model_psr | at most 4 dB | 0.117 dB | model, fast_hot (model 76.44 dB, transistors 76.33 dB) |
 | pm_core_amps (core) | at least 45 deg | 56.4 deg | stb_amps, fast_hot; open as a 'tool:' row |
+| model_psr_own | at least 50 dB | 73.3 dB | model, slow_hot (the model in Icarus) |
 | start_input_peak | at most 150 mA | 148.1 mA | startup, slow_cold |
 | start_vout_peak | at most 1.224 V | 1.2012 V | startup, fast_hot |
 | load_start | at most 200 us | 168.1 us | startup, slow_hot (25 mA at 1.8 V; 159.1 us at 3.3 V) |
@@ -86,15 +88,19 @@ The core itself is DRC clean and LVS matched (48 devices, 12 ports),
 | limit_ringing | at most 5 % | 3.94 % | startup, typical |
 | bias_window | 5 to 20 uA | 7.0 to 15.2 uA | bias_startup |
 
-Rows below model_psr are the project's own start-up and limit rows. The
-stretch row psr_10mhz gates nothing and is missed at every corner.
-signoff/pending lists it, the model and the datasheet, which are not built
-yet, the core's row, which the sign-off tool holds open while the rest of
-the regulator around the core is undrawn, and the start-up peak and limit
-ringing that the cold crossed corners miss (run B: 155.7 mA, 11.4 % and
-7.0 %). One CI pass takes 43 to 44 minutes, over the 30 minutes aimed at; the
-128 regulation runs and the 32 psr runs, each with its own settling start,
-take most of it.
+Rows from model_psr_own down are the project's own. The model's own row
+holds the model's PSR at 1 MHz, fitted from the block runs of the same
+corner, to the specification's 50 dB; the planted fault rs3_units_strapped
+drops it to RS3_FAULT. The stretch row psr_10mhz gates nothing and is missed
+at every corner. signoff/pending lists it, the core's row, which the
+sign-off tool holds open while the rest of the regulator around the core is
+undrawn, the start-up peak and limit ringing that the cold crossed corners
+miss (run B: 155.7 mA, 11.4 % and 7.0 %), and the time of a CI pass,
+RUN_C_MIN minutes against the 30 minutes aimed at.
+
+The datasheet, doc/datasheet.rst, gives the electrical characteristics with
+the source of each figure, the port from the reference design, the boards
+the loop tolerates and the main curves.
 
 ## 4 Use
 
@@ -108,6 +114,11 @@ prints the open list and runs sign-off on every configuration in signoff/:
 
     make check
 
+After it, `make plots` draws the datasheet's curves from the records of that
+sign-off run (the PSR curves from the model in Icarus, a few minutes) and the
+schematics and layout. `make model` lints the model in Verilator and runs
+its self-checking testbench in Icarus.
+
 ## 5 Sign-off
 
 `signoff` is a tool this project needs: it runs the benches over corners and
@@ -118,9 +129,10 @@ the items of signoff/pending open.
 ## 6 Requirements
 
 The build runs on the chip machine image, which carries ngspice 45, xschem,
-Magic, KLayout, netgen, signoff and the IHP SG13G2 kit under `$PDK_ROOT`
-(default /opt/pdk). The
-Debian packages tcl, make, patch and git are installed by `.ci/run`.
+Magic, KLayout, netgen, Icarus Verilog, Verilator, signoff and the IHP
+SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The Debian packages tcl,
+make, patch and git are installed by `.ci/run`. `make plots` also needs
+rsvg-convert (Debian's librsvg2-bin).
 
 ## 7 Files
 
@@ -128,8 +140,9 @@ Debian packages tcl, make, patch and git are installed by `.ci/run`.
 |--------|----------|
 | xschem/ | the five leaf cells, one .sch and .sym each |
 | spice/ | ortrip_core (summing and feed-forward amplifiers), ortrip_open and ortrip |
-| layout/ | the Magic script of the drawn core, its EXTBlock step and its plot |
-| benches/ | one ngspice deck a bench, the board, the bench runner and the measurement scripts |
+| layout/ | the Magic script of the drawn core, its EXTBlock step and the layout and schematic plots |
+| model/ | the real-number SystemVerilog model, its testbenches and the Tcl that fits it |
+| benches/ | one ngspice deck a bench, the board, the bench runner, the measurement scripts and the curves |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | the project's tests, with cases/ and faults/ (planted-fault patches) |
-| doc/ | the design review table, the design notes and the layout plot |
+| doc/ | the datasheet, the design review table, the design notes and the plots |
