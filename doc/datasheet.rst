@@ -143,9 +143,9 @@ mismatch, run E). The table gives the worst phase margin of the four loads.
      - slow_cold
      - crossing at 25 mA, typical
    * - specification board (run C)
-     - PM_TYP
-     - PM_COLD
-     - CROSS_TYP
+     - 80.2 deg
+     - 76.4 deg
+     - 0.98 MHz
    * - 2.2 uF
      - 62.6 deg
      - 55.8 deg
@@ -189,12 +189,270 @@ the capacitor's resonance sets PSR above 1 MHz.
 3 Electrical characteristics
 ----------------------------
 
-ELECTRICAL
+Every row of the specification is given below with its limit and its worst
+figure over the corners and mismatch samples that were run, from the
+clean-clone CI run of commit RUN_C_COMMIT (run C). "Transistors" means the
+whole regulator on transistors with the summing and feed-forward amplifiers
+extracted from the drawn core (capacitance only) and the bias, error
+amplifier and pass device as schematics; "model" means the real-number model
+in Icarus, fitted from block runs of the same corner. The corners are
+typical (tt, 27 C, VIN 1.8 V), slow_cold (ss, -40 C, 1.8 V), slow_hot (ss,
+125 C, 1.8 V) and fast_hot (ff, 125 C, 3.3 V); rows at VIN 1.8 V alone run
+fast_hot at 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 12 14 16 8
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - VOUT error
+     - 25 mA, both ends of VIN, typical
+     - at most 2 %
+     - 0.157 %
+     - typical
+     - transistors
+   * - VOUT error
+     - 25 mA, both ends of VIN
+     - at most 2 %
+     - 0.194 %
+     - slow_cold
+     - transistors
+   * - PSR at 1 MHz
+     - 25 mA, VIN 1.8 V, 20 mV sine, transient, 8 mismatch samples
+     - at least 50 dB
+     - 70.3 dB
+     - slow_cold, sample 6
+     - transistors
+   * - PSR crosscheck
+     - transient against .ac at 1 MHz
+     - at most 2 dB
+     - 0.074 dB
+     - slow_cold, sample 5
+     - transistors
+   * - PSR at 10 MHz (stretch)
+     - as PSR at 1 MHz
+     - at least 40 dB
+     - 31.4 dB, missed
+     - slow_cold, sample 7
+     - transistors
+   * - regulation
+     - VIN 1.8 to 3.3 V, 0.1 to 25 mA, untrimmed, 3 sigma of 16 samples
+     - -2 to 2 %
+     - -0.89 %
+     - slow_hot, VIN 1.8 V
+     - transistors
+   * - load step
+     - 0.1 to 25 mA and back, 10 ns edges
+     - at most 30 mV
+     - 5.72 mV
+     - slow_cold
+     - transistors
+   * - quiescent current
+     - no load, VIN 1.8 V
+     - at most 500 uA
+     - 307.7 uA
+     - typical
+     - transistors
+   * - phase margin, main loop
+     - 0.1, 1, 10 and 25 mA
+     - at least 45 deg
+     - 76.4 deg
+     - slow_cold
+     - transistors
+   * - phase margin, summing amplifier
+     - in its feedback, 0.1 and 25 mA
+     - at least 45 deg
+     - 56.4 deg
+     - fast_hot
+     - transistors
+   * - phase margin, feed-forward amplifier
+     - in its feedback, 0.1 and 25 mA
+     - at least 45 deg
+     - 57.4 deg
+     - typical
+     - transistors
+   * - start-up
+     - 10 us VIN ramp, 0.1 mA, bias included, both ends of VIN
+     - at most 200 us
+     - 141.2 us
+     - slow_hot
+     - transistors
+   * - bias start-up
+     - 10 us VIN ramp, within 5 %
+     - at most 20 us
+     - 6.87 us
+     - slow_cold
+     - transistors
+   * - model against transistors
+     - PSR at 1 MHz, 25 mA, VIN 1.8 V
+     - at most 4 dB
+     - 0.117 dB
+     - fast_hot
+     - model and transistors
+   * - model PSR at 1 MHz (own row)
+     - 25 mA, VIN 1.8 V, 20 mV sine
+     - at least 50 dB
+     - 73.3 dB
+     - slow_hot
+     - model
+   * - start-up peak VIN current (own row)
+     - 10 us and 1 us ramps, 25 mA start, dip recovery
+     - at most 150 mA
+     - 148.1 mA
+     - slow_cold
+     - transistors
+   * - start-up peak VOUT (own row)
+     - every start and the dip recovery
+     - at most 1.224 V
+     - 1.2012 V
+     - fast_hot
+     - transistors
+   * - start into 25 mA (own row)
+     - 10 us ramp, slower of 1.8 and 3.3 V
+     - at most 200 us
+     - 168.1 us
+     - slow_hot
+     - transistors
+   * - current limit (own row)
+     - VOUT shorted by 0.1 Ohm, VIN 3.3 V
+     - 60 to 120 mA
+     - 79.0 to 96.2 mA
+     - slow_hot, fast_hot
+     - transistors
+   * - current limit at low VIN (own row)
+     - VOUT shorted by 0.1 Ohm, VIN 1.8 V
+     - at most 120 mA
+     - 80.0 mA
+     - fast_hot
+     - transistors
+   * - start into a short (own row)
+     - peak VIN current, either supply
+     - at most 150 mA
+     - 127.5 mA
+     - slow_cold
+     - transistors
+   * - limit ringing (own row)
+     - fall of the shorted current below its settled value
+     - at most 5 %
+     - 3.94 %
+     - typical
+     - transistors
+   * - bias window (own row)
+     - summing amplifier bias after start-up
+     - 5 to 20 uA
+     - 7.0 to 15.2 uA
+     - slow_cold, fast_hot
+     - transistors
+
+The rows of the project's own are held to the limits in the table, which
+come from the design review rather than the specification. The stretch row
+gates nothing. At the nine crossings of the specification's ranges (design
+notes 9, no mismatch) the start-up peak reached 155.7 mA and the limit
+ringing 11.4 %, above their own rows; those stand open.
+
+The model's PSR at 1 MHz against the transistors' at each corner is given
+below (run C, model bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - model
+     - transistors
+     - difference
+   * - typical
+     - 77.93 dB
+     - 77.85 dB
+     - 0.082 dB
+   * - slow_cold
+     - 73.83 dB
+     - 73.77 dB
+     - 0.055 dB
+   * - slow_hot
+     - 73.29 dB
+     - 73.19 dB
+     - 0.105 dB
+   * - fast_hot, VIN 1.8 V
+     - 76.44 dB
+     - 76.33 dB
+     - 0.117 dB
+
+3.1 Behavioural model
+.....................
+
+model/ortrip.sv is a real-number SystemVerilog model (module ortrip) with
+the ports below. It runs in Icarus and passes Verilator's lint.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Type
+     - Meaning
+   * - vin
+     - input real
+     - VIN pin, V
+   * - vref
+     - input real
+     - VREF pin, V
+   * - iload
+     - input real
+     - load current out of VOUT, A
+   * - temp
+     - input real
+     - temperature, C
+   * - vout
+     - output real
+     - VOUT pin, V
+
+Its parameters are read from the file named by its PARAMS parameter, which
+the model bench writes at each corner from the extracted core's block runs
+(ortrip_model.params in the bench's run folder). The model is the regulated
+level of 2 x VREF plus the untrimmed offset, the line and load tables of DC
+sweeps and a temperature slope, plus the small-signal response
+(Pv + Pg (Af As + D)) / (1 + T) to VIN and Zo / (1 + T) to the load, each
+block a product of first- and second-order sections fitted to its .ac
+response from 10 kHz to 30 MHz. It steps every STEP ns (1 by default) by the
+bilinear transform. Start-up, the current limit and large-signal dropout are
+not modelled.
+
 
 4 Curves
 --------
 
-CURVES
+The curves below were drawn by `make plots` from the records of run C. The
+PSR curves are the model's, run in Icarus at 15 frequencies from each
+corner's fitted parameters, with the feed-forward amplifier working and with
+it held still (Af = 0); the dotted curve is the transistors' .ac PSR of the
+same run at typical, so the reader sees where the model holds.
+
+.. image:: plots/psr.png
+
+The load step at every corner:
+
+.. image:: plots/load_step.png
+
+Start-up on a 10 us VIN ramp at both ends of VIN:
+
+.. image:: plots/startup.png
+
+The main loop's return ratio at four loads, typical:
+
+.. image:: plots/loop_gain.png
+
+.. image:: plots/loop_phase.png
+
+The VIN current into a shorted output at both ends of VIN:
+
+.. image:: plots/current_limit.png
+
 
 5 Layout and schematics
 -----------------------
