@@ -191,11 +191,11 @@ the capacitor's resonance sets PSR above 1 MHz.
 
 Every row of the specification is given below with its limit and its worst
 figure over the corners and mismatch samples that were run, from the
-clean-clone CI run of commit RUN_C_COMMIT (run C). "Transistors" means the
+clean-clone CI run of commit RUN_C_COMMIT (run C). "Extracted core" means the
 whole regulator on transistors with the summing and feed-forward amplifiers
-extracted from the drawn core (capacitance only) and the bias, error
-amplifier and pass device as schematics; "model" means the real-number model
-in Icarus, fitted from block runs of the same corner. The corners are
+from the extracted layout of the drawn core (capacitance only) and the bias,
+error amplifier and pass device from their schematics; "model" means the
+real-number model in Icarus, fitted from block runs of the same corner. The corners are
 typical (tt, 27 C, VIN 1.8 V), slow_cold (ss, -40 C, 1.8 V), slow_hot (ss,
 125 C, 1.8 V) and fast_hot (ff, 125 C, 3.3 V); rows at VIN 1.8 V alone run
 fast_hot at 1.8 V.
@@ -215,85 +215,85 @@ fast_hot at 1.8 V.
      - at most 2 %
      - 0.157 %
      - typical
-     - transistors
+     - extracted core
    * - VOUT error
      - 25 mA, both ends of VIN
      - at most 2 %
      - 0.194 %
      - slow_cold
-     - transistors
+     - extracted core
    * - PSR at 1 MHz
      - 25 mA, VIN 1.8 V, 20 mV sine, transient, 8 mismatch samples
      - at least 50 dB
      - 70.3 dB
      - slow_cold, sample 6
-     - transistors
+     - extracted core
    * - PSR crosscheck
      - transient against .ac at 1 MHz
      - at most 2 dB
      - 0.074 dB
      - slow_cold, sample 5
-     - transistors
+     - extracted core
    * - PSR at 10 MHz (stretch)
      - as PSR at 1 MHz
      - at least 40 dB
      - 31.4 dB, missed
      - slow_cold, sample 7
-     - transistors
+     - extracted core
    * - regulation
      - VIN 1.8 to 3.3 V, 0.1 to 25 mA, untrimmed, 3 sigma of 16 samples
      - -2 to 2 %
      - -0.89 %
      - slow_hot, VIN 1.8 V
-     - transistors
+     - extracted core
    * - load step
      - 0.1 to 25 mA and back, 10 ns edges
      - at most 30 mV
      - 5.72 mV
      - slow_cold
-     - transistors
+     - extracted core
    * - quiescent current
      - no load, VIN 1.8 V
      - at most 500 uA
      - 307.7 uA
      - typical
-     - transistors
+     - extracted core
    * - phase margin, main loop
      - 0.1, 1, 10 and 25 mA
      - at least 45 deg
      - 76.4 deg
      - slow_cold
-     - transistors
+     - extracted core
    * - phase margin, summing amplifier
      - in its feedback, 0.1 and 25 mA
      - at least 45 deg
      - 56.4 deg
      - fast_hot
-     - transistors
+     - extracted core
    * - phase margin, feed-forward amplifier
      - in its feedback, 0.1 and 25 mA
      - at least 45 deg
      - 57.4 deg
      - typical
-     - transistors
+     - extracted core
    * - start-up
      - 10 us VIN ramp, 0.1 mA, bias included, both ends of VIN
      - at most 200 us
      - 141.2 us
      - slow_hot
-     - transistors
+     - extracted core
    * - bias start-up
      - 10 us VIN ramp, within 5 %
      - at most 20 us
      - 6.87 us
      - slow_cold
-     - transistors
+     - extracted core
    * - model against transistors
      - PSR at 1 MHz, 25 mA, VIN 1.8 V
      - at most 4 dB
      - 0.117 dB
      - fast_hot
-     - model and transistors
+     - model and extracted core
    * - model PSR at 1 MHz (own row)
      - 25 mA, VIN 1.8 V, 20 mV sine
      - at least 50 dB
@@ -305,49 +305,49 @@ fast_hot at 1.8 V.
      - at most 150 mA
      - 148.1 mA
      - slow_cold
-     - transistors
+     - extracted core
    * - start-up peak VOUT (own row)
      - every start and the dip recovery
      - at most 1.224 V
      - 1.2012 V
      - fast_hot
-     - transistors
+     - extracted core
    * - start into 25 mA (own row)
      - 10 us ramp, slower of 1.8 and 3.3 V
      - at most 200 us
      - 168.1 us
      - slow_hot
-     - transistors
+     - extracted core
    * - current limit (own row)
      - VOUT shorted by 0.1 Ohm, VIN 3.3 V
      - 60 to 120 mA
      - 79.0 to 96.2 mA
      - slow_hot, fast_hot
-     - transistors
+     - extracted core
    * - current limit at low VIN (own row)
      - VOUT shorted by 0.1 Ohm, VIN 1.8 V
      - at most 120 mA
      - 80.0 mA
      - fast_hot
-     - transistors
+     - extracted core
    * - start into a short (own row)
      - peak VIN current, either supply
      - at most 150 mA
      - 127.5 mA
      - slow_cold
-     - transistors
+     - extracted core
    * - limit ringing (own row)
      - fall of the shorted current below its settled value
      - at most 5 %
      - 3.94 %
      - typical
-     - transistors
+     - extracted core
    * - bias window (own row)
      - summing amplifier bias after start-up
      - 5 to 20 uA
      - 7.0 to 15.2 uA
      - slow_cold, fast_hot
-     - transistors
+     - extracted core
 
 The rows of the project's own are held to the limits in the table, which
 come from the design review rather than the specification. The stretch row
@@ -364,7 +364,7 @@ below (run C, model bench).
 
    * - Corner
      - model
-     - transistors
+     - extracted core
      - difference
    * - typical
      - 77.93 dB

@@ -565,3 +565,28 @@ datasheet.
    The 10 MHz transient of the psr bench (stretch row only) now takes ten
    periods after 2 us in place of twenty after 3 us. At typical it read
    32.38 dB against 32.32 dB from .ac in the same run.
+
+12.4 A model testbench of two minutes, run twice
+   In the clean-clone CI run of commit 45c66a0 (36.5 minutes, every row and
+   fault as in run C) the model's testbench took 1 minute 46 s in `make
+   model` and again in the tests, both instances stepping every nanosecond
+   for 300 us. The instance of the DC and load-step checks now steps every
+   10 ns and that of the PSR check every 5 ns (200 steps a period at 1 MHz)
+   for 200 us, which takes 14 s, and `make check` runs it once, in the
+   tests. The load-step checks now take the decay at the model's own step
+   times, since the step is seen at the next model step.
+
+13 Drawn schematics
+-------------------
+
+The five leaf cells were redrawn with rails, wires and the size reasons
+beside their devices. Each netlists to the same sorted netlist as before
+(the five netlists of commit d8a7837 against those of f703bdb, compared
+without their path line). Some nets keep labels away from the ports: SN and
+FN, whose networks sit in a band below the amplifiers; the tail bias NB of
+the feed-forward amplifier; the 17 bias-generator devices whose body is on
+another net than their source, where the kit's symbol puts the body pin in
+its own parameter text. The kit's rppd symbol prints its value as a long
+formula that xschem 3.4.7 does not evaluate; the plots of `make plots` show
+the evaluated value, the editor the formula. Three planted faults were
+rewritten for the new drawings and still change the same netlist line.
