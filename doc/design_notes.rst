@@ -558,8 +558,12 @@ datasheet.
    with a timestep too small at the VIN trace near 23 us. PWL points every
    200 ns up to the end of the supply's fall, to hold the step short during
    the start only, made each settling run take 42 to 48 s against 21.7 s,
-   since ngspice cuts its step at every breakpoint. The step stays at
-   200 ns.
+   since ngspice cuts its step at every breakpoint. Two more attempts with
+   1 us steps on the same 32 runs (design-time, commit b8cc8d5 with the
+   settling run changed)
+   failed as well: 10 Ohm across the VIN trace's inductance, with no DC
+   effect, left 4 runs stopped near 17 us, and 50 Newton iterations a time
+   point (itl4) left 9. The step stays at 200 ns.
 
 12.3 Shorter 10 MHz transient
    The 10 MHz transient of the psr bench (stretch row only) now takes ten
@@ -575,6 +579,13 @@ datasheet.
    for 200 us, which takes 14 s, and `make check` runs it once, in the
    tests. The load-step checks now take the decay at the model's own step
    times, since the step is seen at the next model step.
+
+12.5 The planted ratio fault ran its corners two at a time
+   In the clean-clone CI run of commit 88ca57e (34.1 minutes) the fault
+   check ran rs3_units_strapped's four model bench runs two at a time, 5.3
+   minutes, the longest of the faults. The fault now aims at
+   model_psr_own_typical, the typical run of the model's own row, which it
+   fails at 44.3 dB; the row at every corner stays as it was.
 
 13 Drawn schematics
 -------------------

@@ -294,7 +294,8 @@ with the run that showed each.
      - the bias current after start-up, 7.0 to 15.2 uA without the fault
    * - rs3_units_strapped
      - both full Rs3 units strapped, so Rs3 is its trim segment alone
-     - model_psr_own: 40.0 to 44.3 dB over the corners (run C)
+     - model_psr_own_typical: 44.3 dB (run C); 40.0 to 44.3 dB over the
+       four corners of model_psr_own (CI run of 88ca57e)
      - the model's PSR at 1 MHz, 73.3 to 77.9 dB without the fault (run
        C), and the transistors' with it, within 0.04 dB of the model at
        typical and slow_hot (run D), so psr_1mhz would fail as well; one
