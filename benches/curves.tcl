@@ -210,12 +210,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     file mkdir $scratch $out
     set commit [exec git -C $root describe --always --dirty]
     measure::run {
-        foreach name {load_step startup limit loop psr} {
+        foreach curve {load_step startup limit loop psr} {
             set caption "make plots at $commit from $name, summing and feed-forward amplifiers extracted"
-            if {$name eq "psr"} {
+            if {$curve eq "psr"} {
                 append caption ", model runs in Icarus"
             }
-            curves::$name $run $scratch $out $caption
+            curves::$curve $run $scratch $out $caption
         }
     }
 }

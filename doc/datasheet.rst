@@ -191,7 +191,7 @@ the capacitor's resonance sets PSR above 1 MHz.
 
 Every row of the specification is given below with its limit and its worst
 figure over the corners and mismatch samples that were run, from the
-clean-clone CI run of commit RUN_C_COMMIT (run C). "Extracted core" means the
+clean-clone CI run of commit 3586083 (run C). "Extracted core" means the
 whole regulator on transistors with the summing and feed-forward amplifiers
 from the extracted layout of the drawn core (capacitance only) and the bias,
 error amplifier and pass device from their schematics; "model" means the
@@ -299,6 +299,12 @@ fast_hot at 1.8 V.
      - at least 50 dB
      - 73.3 dB
      - slow_hot
+     - model
+   * - model PSR at 1 MHz at typical (own row)
+     - 25 mA, VIN 1.8 V, 20 mV sine
+     - at least 50 dB
+     - 77.9 dB
+     - typical
      - model
    * - start-up peak VIN current (own row)
      - 10 us and 1 us ramps, 25 mA start, dip recovery

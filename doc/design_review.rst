@@ -12,7 +12,7 @@ The plan was broken by reading it against the specification, working concrete
 cases through it at the worst corner. Each fault below names the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it. Figures are from the runs that the README names (C, `bash .ci/run` on
-a clean clone of commit RUN_C_COMMIT; B, the crossed-corner scan and the
+a clean clone of commit 3586083; B, the crossed-corner scan and the
 design-time runs of the design notes, without mismatch; D, the design-time
 runs of the behavioural model; E, `make review-board`), with the summing
 and feed-forward amplifiers extracted from the drawn core, unless the entry
@@ -122,7 +122,7 @@ run is not built yet and the item stands in signoff/pending.
      - Operating points come from a settling transient (DR11), and
        faults aim at short benches (iq, bias_startup, stb_amps, and the
        model bench for the model's fault).
-     - Run C took RUN_C_MIN minutes on eight cores, over the 30-minute aim:
+     - Run C took 32.1 minutes on eight cores, over the 30-minute aim:
        each command bench run starts the regulator in a settling transient
        of 40 to 57 s (design notes 4.6, 4.7 and 12; pending, ci_time).
    * - R1

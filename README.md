@@ -47,10 +47,11 @@ labels the rows "on the schematic" because the bias, error amplifier and
 pass device stay schematics). The board of the specification is in every
 bench. The runs are:
 
-- (C) `bash .ci/run` on a clean clone of commit RUN_C_COMMIT, with nothing but
+- (C) `bash .ci/run` on a clean clone of commit 3586083, with nothing but
   the shared folder beside it, an empty HOME and CI=true, on eight cores:
-  RUN_C_TIME, both configurations ending `SIGNOFF OPEN`, the planted faults
-  all caught. Every figure of the table comes from run C.
+  1926 s (32.1 minutes), signoff/ortrip.toml ending `SIGNOFF PASS` and
+  signoff/ortrip_core.toml `SIGNOFF OPEN` (its 'tool:' row), the planted
+  faults all caught. Every figure of the table comes from run C.
 - (B) `make crossed` at the nine crossed corners, without mismatch, and the
   design-time runs of the start-up and limit (design notes, sections 8 and
   9).
@@ -79,6 +80,7 @@ The core itself is DRC clean and LVS matched (48 devices, 12 ports),
 | model_psr | at most 4 dB | 0.117 dB | model, fast_hot (model 76.44 dB, transistors 76.33 dB) |
 | pm_core_amps (core) | at least 45 deg | 56.4 deg | stb_amps, fast_hot; open as a 'tool:' row |
 | model_psr_own | at least 50 dB | 73.3 dB | model, slow_hot (the model in Icarus) |
+| model_psr_own_typical | at least 50 dB | 77.9 dB | model, typical |
 | start_input_peak | at most 150 mA | 148.1 mA | startup, slow_cold |
 | start_vout_peak | at most 1.224 V | 1.2012 V | startup, fast_hot |
 | load_start | at most 200 us | 168.1 us | startup, slow_hot (25 mA at 1.8 V; 159.1 us at 3.3 V) |
@@ -90,13 +92,14 @@ The core itself is DRC clean and LVS matched (48 devices, 12 ports),
 
 Rows from model_psr_own down are the project's own. The model's own row
 holds the model's PSR at 1 MHz, fitted from the block runs of the same
-corner, to the specification's 50 dB; the planted fault rs3_units_strapped
-drops it to 40.0 dB at slow_hot and 44.3 dB at typical (run C). The stretch row psr_10mhz gates nothing and is missed
-at every corner. signoff/pending lists it, the core's row, which the
-sign-off tool holds open while the rest of the regulator around the core is
-undrawn, the start-up peak and limit ringing that the cold crossed corners
-miss (run B: 155.7 mA, 11.4 % and 7.0 %), and the time of a CI pass,
-RUN_C_MIN minutes against the 30 minutes aimed at.
+corner, to the specification's 50 dB, and its typical run is the row that
+the planted fault rs3_units_strapped aims at: it drops to 44.3 dB at
+typical (40.0 dB at slow_hot). The stretch row psr_10mhz gates nothing and
+is missed at every corner. signoff/pending lists it, the core's row, which
+the sign-off tool holds open while the rest of the regulator around the
+core is undrawn, the start-up peak and limit ringing that the cold crossed
+corners miss (run B: 155.7 mA, 11.4 % and 7.0 %), and the time of a CI
+pass, 32.1 minutes against the 30 minutes aimed at.
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics with
 the source of each figure, the port from the reference design, the boards
@@ -123,8 +126,10 @@ its self-checking testbench in Icarus.
 
 `signoff` is a tool this project needs: it runs the benches over corners and
 mismatch and holds each figure to the specification. Only a last line of
-`SIGNOFF PASS` is signed off. At present the run ends `SIGNOFF OPEN`, with
-the items of signoff/pending open.
+`SIGNOFF PASS` is signed off. At present the regulator's configuration,
+signoff/ortrip.toml, ends `SIGNOFF PASS`, and the drawn core's,
+signoff/ortrip_core.toml, ends `SIGNOFF OPEN` on its 'tool:' row; the
+project's own items of signoff/pending stay open beside them.
 
 ## 6 Requirements
 
