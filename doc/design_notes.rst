@@ -508,8 +508,8 @@ datasheet.
    through the pass device's gate capacitance against the summing
    amplifier's output impedance). A fit by absolute error left 24 % error
    at 1 MHz, and a fit by relative error was worse, being held by the small
-   values at low frequency. Each point is now weighted by 1 / max(|H|, 3 %
-   of the largest |H|); D then fits with eight poles and zeros at 0.06 %,
+   values at low frequency. Each point is now weighted by 1 / max(\|H\|, 3 %
+   of the largest \|H\|); D then fits with eight poles and zeros at 0.06 %,
    and the composed model at typical matched the transistors within 0.13 dB
    over the band.
 
