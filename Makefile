@@ -47,7 +47,6 @@ LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 SCHEMATIC_PLOTS := $(CELLS:%=doc/plots/schematic_%.png)
 
-CURVES := psr load_step startup current_limit loop_gain loop_phase
 RUN      ?= build/signoff/ortrip
 RUN_NAME ?= the sign-off run in $(RUN)
 

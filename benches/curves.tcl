@@ -136,41 +136,34 @@ proc curves::load_step {run scratch out caption} {
     finish [file join $scratch load_step.svg] [file join $out load_step.png]
 }
 
-proc curves::startup {run scratch out caption} {
+# One column of the startup bench's records at both ends of VIN, every corner
+proc curves::starts {run records column scale} {
     variable corners
     set series {}
     foreach corner $corners {
-        foreach record {start_low start_high} vin {1.8 3.3} dash {{} {5,4}} {
-            set table [measure::read_table [file join [folder $run startup $corner] $record.dat] {time v(vout)}]
+        foreach record $records vin {1.8 3.3} dash {{} {5,4}} {
+            set table [measure::read_table [file join [folder $run startup $corner] $record.dat] \
+                [list time $column]]
             set line [dict create label "$corner, VIN $vin V" x [scaled [dict get $table time] 1e6] \
-                y [dict get $table v(vout)]]
+                y [scaled [dict get $table $column] $scale]]
             if {$dash ne ""} {
                 dict set line dash $dash
             }
             lappend series $line
         }
     }
+    return $series
+}
+
+proc curves::startup {run scratch out caption} {
     plot::chart [file join $scratch startup.svg] "Start-up on a 10 us VIN ramp, 0.1 mA" \
-        "time (us)" "VOUT (V)" $series $caption
+        "time (us)" "VOUT (V)" [starts $run {start_low start_high} v(vout) 1.0] $caption
     finish [file join $scratch startup.svg] [file join $out startup.png]
 }
 
 proc curves::limit {run scratch out caption} {
-    variable corners
-    set series {}
-    foreach corner $corners {
-        foreach record {short_low short_high} vin {1.8 3.3} dash {{} {5,4}} {
-            set table [measure::read_table [file join [folder $run startup $corner] $record.dat] {time input_ma}]
-            set line [dict create label "$corner, VIN $vin V" x [scaled [dict get $table time] 1e6] \
-                y [dict get $table input_ma]]
-            if {$dash ne ""} {
-                dict set line dash $dash
-            }
-            lappend series $line
-        }
-    }
     plot::chart [file join $scratch limit.svg] "VIN current into a 0.1 Ohm short at VOUT" \
-        "time (us)" "VIN current (mA)" $series $caption
+        "time (us)" "VIN current (mA)" [starts $run {short_low short_high} input_ma 1.0] $caption
     finish [file join $scratch limit.svg] [file join $out current_limit.png]
 }
 

@@ -187,7 +187,7 @@ proc measure::cdiv {x y} {
     lassign $y c d
     set size [expr {$c * $c + $d * $d}]
     if {$size == 0} {
-        error "division by zero in the return ratio"
+        error "division by zero"
     }
     return [list [expr {($a * $c + $b * $d) / $size}] [expr {($b * $c - $a * $d) / $size}]]
 }

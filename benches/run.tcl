@@ -32,12 +32,7 @@ namespace eval run {
     variable lower_edge  20u
 }
 
-proc run::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set: run this bench through signoff"
-    }
-    return $::env($name)
-}
+interp alias {} run::environment {} post::environment
 
 proc run::read_file {path} {
     set handle [open $path r]

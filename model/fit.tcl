@@ -23,21 +23,11 @@ namespace eval fit {
 # Complex numbers as {re im}
 # ----------------------------------------------------------------------------
 
-proc fit::mul {x y} {
-    lassign $x a b
-    lassign $y c d
-    return [list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]]
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
 
-proc fit::div {x y} {
-    lassign $x a b
-    lassign $y c d
-    set size [expr {$c * $c + $d * $d}]
-    if {$size == 0.0} {
-        error "fit: division by zero"
-    }
-    return [list [expr {($a * $c + $b * $d) / $size}] [expr {($b * $c - $a * $d) / $size}]]
-}
+interp alias {} fit::mul {} measure::cmul
+interp alias {} fit::div {} measure::cdiv
+interp alias {} fit::size {} measure::magnitude
 
 proc fit::add {x y} {
     return [list [expr {[lindex $x 0] + [lindex $y 0]}] [expr {[lindex $x 1] + [lindex $y 1]}]]
@@ -47,24 +37,11 @@ proc fit::sub {x y} {
     return [list [expr {[lindex $x 0] - [lindex $y 0]}] [expr {[lindex $x 1] - [lindex $y 1]}]]
 }
 
-proc fit::size {x} {
-    return [expr {hypot([lindex $x 0], [lindex $x 1])}]
-}
-
 # Polynomial with real coefficients, lowest power first, at complex s
 proc fit::polynomial {coefficients s} {
     set value {0.0 0.0}
     foreach coefficient [lreverse $coefficients] {
         set value [add [mul $value $s] [list $coefficient 0.0]]
-    }
-    return $value
-}
-
-# Polynomial with complex coefficients at complex s
-proc fit::complex_polynomial {coefficients s} {
-    set value {0.0 0.0}
-    foreach coefficient [lreverse $coefficients] {
-        set value [add [mul $value $s] $coefficient]
     }
     return $value
 }

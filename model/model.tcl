@@ -13,16 +13,6 @@ namespace eval model {
 # Block responses from the model bench's records
 # ----------------------------------------------------------------------------
 
-proc model::column {response name} {
-    return [dict get [lindex $response 1] $name]
-}
-
-proc model::check_frequencies {reference response path} {
-    if {[lindex $response 0] ne $reference} {
-        error "record $path is on other frequencies than pass_supply.dat"
-    }
-}
-
 proc model::value {response name index} {
     return [lindex [dict get [lindex $response 1] $name] $index]
 }

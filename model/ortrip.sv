@@ -66,9 +66,11 @@ module ortrip #(
     real z1 [SECTIONS], z2 [SECTIONS];
     int  section_count;
 
-    real line_x [POINTS], line_y [POINTS];
-    real load_x [POINTS], load_y [POINTS];
-    int  line_count, load_count;
+    // DC tables: VOUT against VIN (LINE) and against the load (LOAD)
+    localparam int LINE = 0;
+    localparam int LOAD = 1;
+    real table_x [2][POINTS], table_y [2][POINTS];
+    int  table_count [2];
 
     real psr_dc, load_dc;
 
@@ -134,18 +136,11 @@ module ortrip #(
         for (int i = 0; i < count; i++) begin
             n = $fscanf(fd, "%g %g", x, y);
             if (n != 2) $fatal(1, "ortrip: table %0d is cut short", which);
-            if (which == 0) begin
-                if (i > 0 && x <= line_x[i - 1]) $fatal(1, "ortrip: line table is not rising");
-                line_x[i] = x;
-                line_y[i] = y;
-            end else begin
-                if (i > 0 && x <= load_x[i - 1]) $fatal(1, "ortrip: load table is not rising");
-                load_x[i] = x;
-                load_y[i] = y;
-            end
+            if (i > 0 && x <= table_x[which][i - 1]) $fatal(1, "ortrip: table %0d is not rising", which);
+            table_x[which][i] = x;
+            table_y[which][i] = y;
         end
-        if (which == 0) line_count = count;
-        else            load_count = count;
+        table_count[which] = count;
     endfunction
 
     function automatic void read_params();
@@ -183,11 +178,11 @@ module ortrip #(
                 n = $fscanf(fd, "%g", tempco);
                 seen |= 32;
             end else if (key == "line") begin
-                read_table(fd, 0);
+                read_table(fd, LINE);
                 seen |= 64;
                 n = 1;
             end else if (key == "load") begin
-                read_table(fd, 1);
+                read_table(fd, LOAD);
                 seen |= 128;
                 n = 1;
             end else if (key == "section") begin
@@ -258,22 +253,16 @@ module ortrip #(
             end
     endfunction
 
-    function automatic real line_level(real x);
+    // linear between the points of a table, flat beyond its ends
+    function automatic real table_level(int which, real x);
         int i;
-        if (x <= line_x[0]) return line_y[0];
-        if (x >= line_x[line_count - 1]) return line_y[line_count - 1];
+        if (which != LINE && which != LOAD) $fatal(1, "ortrip: no table %0d", which);
+        if (x <= table_x[which][0]) return table_y[which][0];
+        if (x >= table_x[which][table_count[which] - 1]) return table_y[which][table_count[which] - 1];
         i = 1;
-        while (line_x[i] < x) i++;
-        return line_y[i - 1] + (line_y[i] - line_y[i - 1]) * (x - line_x[i - 1]) / (line_x[i] - line_x[i - 1]);
-    endfunction
-
-    function automatic real load_level(real x);
-        int i;
-        if (x <= load_x[0]) return load_y[0];
-        if (x >= load_x[load_count - 1]) return load_y[load_count - 1];
-        i = 1;
-        while (load_x[i] < x) i++;
-        return load_y[i - 1] + (load_y[i] - load_y[i - 1]) * (x - load_x[i - 1]) / (load_x[i] - load_x[i - 1]);
+        while (table_x[which][i] < x) i++;
+        return table_y[which][i - 1] + (table_y[which][i] - table_y[which][i - 1])
+             * (x - table_x[which][i - 1]) / (table_x[which][i] - table_x[which][i - 1]);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -314,8 +303,8 @@ module ortrip #(
 
     function automatic real level(real v_in, real v_ref, real i_load, real t);
         return GAIN * v_ref + (vout0 - GAIN * vref0)
-             + line_level(v_in) - vout0
-             + load_level(i_load) - vout0
+             + table_level(LINE, v_in) - vout0
+             + table_level(LOAD, i_load) - vout0
              + tempco * (t - temp0);
     endfunction
 
