@@ -580,7 +580,14 @@ datasheet.
    tests. The load-step checks now take the decay at the model's own step
    times, since the step is seen at the next model step.
 
-12.5 The planted ratio fault ran its corners two at a time
+12.5 A 10 uF board did not settle
+   In `make review-board` (run E) the board with a 10 uF capacitor stopped
+   in its settling start at typical, with a timestep too small at the VIN
+   trace near 39 us, at the 200 ns steps that every other run takes; the
+   same board ran at slow_cold (90.1 degrees). Not traced; the datasheet
+   gives that row as not run.
+
+12.6 The planted ratio fault ran its corners two at a time
    In the clean-clone CI run of commit 88ca57e (34.1 minutes) the fault
    check ran rs3_units_strapped's four model bench runs two at a time, 5.3
    minutes, the longest of the faults. The fault now aims at
