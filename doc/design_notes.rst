@@ -552,22 +552,25 @@ datasheet.
    node voltages to the last digit.
 
 12.2 Settling steps of 1 us
-   The settling start with steps of at most 1 us gave the same node voltages
-   as with 200 ns within 0.3 uV at slow_cold 3.3 V and fast_hot 1.8 V in
-   40 % of the time, but 6 of the 32 regulation runs at slow_cold stopped
-   with a timestep too small at the VIN trace near 23 us. PWL points every
-   200 ns up to the end of the supply's fall, to hold the step short during
-   the start only, made each settling run take 42 to 48 s against 21.7 s,
+   The settling decks of two regulation runs of the CI run of commit
+   0aa93c2, run by hand with steps of at most 1 us, gave the same node
+   voltages as with 200 ns within 0.3 uV (slow_cold 3.3 V and fast_hot
+   1.8 V) in 40 % of the time. But in the regulation bench at slow_cold (32
+   runs, `signoff sim`, extracted core, commit b6444bf with the step
+   changed) 6 runs stopped with a timestep too small at the VIN trace near
+   23 us. PWL points every 200 ns up to the end of the supply's fall, to
+   hold the step short during the start only, made each settling run of
+   that bench take 42 to 48 s against 21.7 s in the CI run of 0aa93c2,
    since ngspice cuts its step at every breakpoint. Two more attempts with
-   1 us steps on the same 32 runs (design-time, commit b8cc8d5 with the
-   settling run changed)
-   failed as well: 10 Ohm across the VIN trace's inductance, with no DC
-   effect, left 4 runs stopped near 17 us, and 50 Newton iterations a time
-   point (itl4) left 9. The step stays at 200 ns.
+   1 us steps on the same 32 runs (commit b8cc8d5 with the settling run
+   changed) failed as well: 10 Ohm across the VIN trace's inductance, with
+   no DC effect, left 4 runs stopped near 17 us, and 50 Newton iterations a
+   time point (itl4) left 9. The step stays at 200 ns.
 
 12.3 Shorter 10 MHz transient
    The 10 MHz transient of the psr bench (stretch row only) now takes ten
-   periods after 2 us in place of twenty after 3 us. At typical it read
+   periods after 2 us in place of twenty after 3 us. At typical, without
+   mismatch (`signoff sim`, extracted core, commit 39337cb's decks) it read
    32.38 dB against 32.32 dB from .ac in the same run.
 
 12.4 A model testbench of two minutes, run twice
