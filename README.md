@@ -51,7 +51,10 @@ bench. The runs are:
   the shared folder beside it, an empty HOME and CI=true, on eight cores:
   1926 s (32.1 minutes), signoff/ortrip.toml ending `SIGNOFF PASS` and
   signoff/ortrip_core.toml `SIGNOFF OPEN` (its 'tool:' row), the planted
-  faults all caught. Every figure of the table comes from run C.
+  faults all caught. Every figure of the table comes from run C. A last
+  clean-clone run of commit 5a4f472, after review mends that change no
+  figure, ended the same way in 1964 s (32.7 minutes) with every row
+  figure equal to run C's.
 - (B) `make crossed` at the nine crossed corners, without mismatch, and the
   design-time runs of the start-up and limit (design notes, sections 8 and
   9).
