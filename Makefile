@@ -33,8 +33,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # ----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+LEAVES := ortrip_pass ortrip_error_amp ortrip_bias
+DRAWN  := ortrip_core $(LEAVES)
+
 .PHONY: layout
-layout: build/layout/ortrip_core.gds build/ortrip_core.spice
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.merged.spice) build/ortrip_core.spice
 
 build/layout/ortrip_core.gds: layout/ortrip_core.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -42,6 +45,24 @@ build/layout/ortrip_core.gds: layout/ortrip_core.tcl layout/extblock.py
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "^ortrip_core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	klayout -zz -rd source=build/layout/ortrip_core_magic.gds -rd target=$@ -r layout/extblock.py
+
+# Leaf cells: each script writes its .mag files and GDS into build/layout/CELL
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 \
+	    || { tail -20 build/layout/$*.log; exit 1; }
+	@grep -q "^$*:" build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
+	klayout -zz -rd source=build/layout/$*/$*_magic.gds -rd target=$@ -r layout/extblock.py
+
+# Extraction with parallel fingers merged, which signoff takes as the cell's
+# extracted netlist
+build/layout/%.merged.spice: build/layout/%.gds layout/extract.tcl
+	@rm -rf build/layout/$*/extract
+	@mkdir -p build/layout/$*/extract
+	cd build/layout/$*/extract && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	@grep -q "^$*: extracted" build/layout/$*/extract/extract.log || { tail -20 build/layout/$*/extract/extract.log; exit 1; }
+	cp build/layout/$*/extract/$*.spice $@
 
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 

@@ -8,6 +8,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
     variable target 1.2
+    # short_at of the startup deck's landing runs
+    variable short_on_at 220e-6
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -320,6 +322,7 @@ proc post::stb_amps {folder} {
 # time, VOUT, VIN current, VSG and VSD.
 proc post::startup {folder} {
     variable target
+    variable short_on_at
     set band [expr {0.02 * $target}]
     set columns {time v(vout) input_ma vsg vsd}
 
@@ -392,6 +395,28 @@ proc post::startup {folder} {
     }
     measure::figure short_peak_ma [highest $peaks]
     measure::figure short_undershoot_pct [highest $undershoots]
+
+    # a short landing on the regulated output: the peak VIN current after
+    # it lands, and the time until the current stays within 5 % of its limit
+    set landing_peaks {}
+    set landing_times {}
+    foreach run {short_on_low short_on_high} {
+        set table [measure::read_table [file join $folder $run.dat] {time input_ma}]
+        lassign [window [dict get $table time] [dict get $table input_ma] $short_on_at inf] times current
+        if {[llength $times] < 10} {
+            error "$run.dat ends before the short lands"
+        }
+        set final [tail_mean $current]
+        set peak [highest $current]
+        set limit_time [expr {1e6 * ([measure::settle_time $times $current $final \
+            [expr {0.05 * $final}]] - $short_on_at)}]
+        measure::figure ${run}_peak_ma $peak
+        measure::figure ${run}_limit_us $limit_time
+        lappend landing_peaks $peak
+        lappend landing_times $limit_time
+    }
+    measure::figure short_on_peak_ma [highest $landing_peaks]
+    measure::figure short_on_limit_us [highest $landing_times]
 }
 
 proc post::bias_startup {folder} {

@@ -32,6 +32,11 @@ bload   vout 0 i = {load} * min(max(v(vout) / 0.2, 0), 1)
 * 0.1 Ohm at the VOUT pin in the shorted runs only
 rshort  vout 0 {shunt}
 
+* 0.1 Ohm landing on the VOUT pin at short_at, with a 10 ns edge, while the
+* regulator carries its load; a landing at 1 s never comes
+.param short_at = 1
+bshort  vout 0 i = v(vout) / 0.1 * min(max((time - {short_at}) / 10n, 0), 1)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -91,7 +96,26 @@ let vsd = v(vin) - v(vout)
 wrdata load_high.dat v(vout) input_ma vsg vsd
 destroy all
 
+* a short landing on the regulated 25 mA output at both ends of VIN
+alterparam vhigh = 1.8
+alterparam load = 25m
+alterparam dip = 1
+alterparam short_at = 220u
+reset
+tran 20n 250u
+let input_ma = -1e3 * i(vsupply)
+wrdata short_on_low.dat input_ma
+destroy all
+
+alterparam vhigh = 3.3
+reset
+tran 20n 250u
+let input_ma = -1e3 * i(vsupply)
+wrdata short_on_high.dat input_ma
+destroy all
+
 * shorted VOUT at both ends of VIN
+alterparam short_at = 1
 alterparam load = 0.1m
 alterparam dip = 1
 alterparam shunt = 0.1

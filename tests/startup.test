@@ -66,6 +66,20 @@ proc short_record {path peak final ring} {
     } $peak $final $peak $final $ring $final]
 }
 
+# A short landing at 220 us on a 25 mA output: the current jumps to peak
+# mA at 221 us and decays to final with a 1 us time constant.
+proc landing_record {path peak final} {
+    record $path "time input_ma" 0.1e-6 250e-6 [format {
+        if {$t < 220e-6 - 1e-12} {
+            list $t 25.0
+        } elseif {$t < 221e-6} {
+            list $t [expr {25.0 + (%s - 25.0) * ($t - 220e-6) / 1e-6}]
+        } else {
+            list $t [expr {%s + (%s - %s) * exp(-($t - 221e-6) / 1e-6)}]
+        }
+    } $peak $final $peak $final]
+}
+
 # 25 mA start reaching 1.2 V at 120 us, a dip from 250 to 292 us, VOUT down
 # to 1.0 V and back at 1.21 V peak, settled 20 us after VIN returns.
 proc load_dip_record {path} {
@@ -108,6 +122,8 @@ proc startup_folder {name low high} {
     start_record [file join $folder load_high.dat] 130e-6 95.0 1.6 3.3
     short_record [file join $folder short_low.dat] 90.0 70.0 0.0
     short_record [file join $folder short_high.dat] 120.0 95.0 0.0
+    landing_record [file join $folder short_on_low.dat] 300.0 70.0
+    landing_record [file join $folder short_on_high.dat] 400.0 90.0
     return $folder
 }
 
@@ -170,6 +186,34 @@ test startup-ringing {a ringing limit reads its undershoot, larger on either sup
     # the deepest trough, near 1.1 us after the peak, is 14 % of 95 mA
     list [expr {$high > 10.0 && $high < 20.0}] [near $low $high 1e-9]
 } -result {1 1}
+
+test startup-landing {a short landing on the output reads its peak and the time to its limit} -body {
+    set folder [startup_folder startup_landing {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
+    set figures [figures startup $folder]
+    # 90 + 310 exp(-x) enters 90 +- 4.5 mA at x = ln(310 / 4.5) = 4.232 us
+    # after 221 us; 70 + 230 exp(-x) enters 70 +- 3.5 mA at x = 4.185 us
+    list [near [dict get $figures short_on_peak_ma] 400.0 1e-6] \
+         [near [dict get $figures short_on_high_peak_ma] 400.0 1e-6] \
+         [near [dict get $figures short_on_low_peak_ma] 300.0 1e-6] \
+         [near [dict get $figures short_on_high_limit_us] 5.232 0.02] \
+         [near [dict get $figures short_on_low_limit_us] 5.185 0.02] \
+         [near [dict get $figures short_on_limit_us] 5.232 0.02]
+} -result {1 1 1 1 1 1}
+
+test startup-landing-order {the larger landing peak wins on either supply} -body {
+    set folder [startup_folder startup_landing_order {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
+    landing_record [file join $folder short_on_low.dat] 400.0 90.0
+    landing_record [file join $folder short_on_high.dat] 300.0 70.0
+    set figures [figures startup $folder]
+    list [near [dict get $figures short_on_peak_ma] 400.0 1e-6] \
+         [near [dict get $figures short_on_limit_us] 5.232 0.02]
+} -result {1 1}
+
+test startup-landing-early {a landing record that ends before the short fails} -body {
+    set folder [startup_folder startup_landing_early {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]
+    record [file join $folder short_on_high.dat] "time input_ma" 1e-6 200e-6 {list $t 25.0}
+    figures startup $folder
+} -returnCodes error -match glob -result {*holds no samples from 220e-6*}
 
 test startup-unsettled {a start that never reaches the band fails} -body {
     set folder [startup_folder startup_unsettled {100e-6 80.0 1.3 1.8} {60e-6 120.0 2.0 3.3}]

@@ -121,19 +121,19 @@ T {4.4 mm at 0.5 um: 25 mA at VSD 0.6 V, slow_cold} -390 -300 0 0 0.2 0.2 {}
 T {0.5 um is the shortest hv PMOS rated for 3.3 V} -390 -285 0 0 0.2 0.2 {}
 T {10 um fingers, 11 blocks of 40} -390 -270 0 0 0.2 0.2 {}
 T {gate wire across the array} -645 150 0 0 0.2 0.2 {}
-T {1/1000 of M1, same source and gate} 30 -270 0 0 0.2 0.2 {}
+T {one whole finger of M1, 1/440} 30 -270 0 0 0.2 0.2 {}
 T {sense diode, 2 um against
 drain-induced lowering} -150 205 0 0 0.2 0.2 {}
-T {one finger of MD1, 1/10} 235 205 0 0 0.2 0.2 {}
-T {ten fingers} 160 -120 0 0 0.2 0.2 {}
+T {one finger of MD1, 1/23} 235 205 0 0 0.2 0.2 {}
+T {ten fingers of 2 um} 160 -120 0 0 0.2 0.2 {}
 T {copy of MPS} 790 -270 0 0 0.2 0.2 {}
-T {fast path, 2.5 x MPS; a 10 x copy
+T {fast path, 2 x MPS; a 10 x copy
 rang the limit at slow_cold} 1050 -270 0 0 0.2 0.2 {}
 T {1/10 of MPD, sense current into LIM} 1390 -270 0 0 0.2 0.2 {}
 T {2 uA from VREF over rppd} 420 205 0 0 0.2 0.2 {}
-T {0.7 x MREF, NEAR rises at 0.7 I_LIM
+T {0.75 x MREF, NEAR rises at 0.75 I_LIM
 and throttles the ramp} 795 205 0 0 0.2 0.2 {}
-T {3.125 x MREF, Q rises above 1.25 I_LIM} 1055 205 0 0 0.2 0.2 {}
+T {2.5 x MREF, Q rises above 1.25 I_LIM} 1055 205 0 0 0.2 0.2 {}
 T {0.89 uA, sets I_LIM near 90 mA} 1395 205 0 0 0.2 0.2 {}
 T {one way into LIM,
 only above 1.25 I_LIM} 1210 35 0 0 0.2 0.2 {}
@@ -151,19 +151,19 @@ C {opin.sym} 1960 -40 0 0 {name=p12 lab=LIM}
 C {opin.sym} 1960 0 0 0 {name=p13 lab=NEAR}
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -160 0 0 {name=M1 l=0.5u w=400u ng=40 m=11 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -660 120 0 0 {name=C1 model=cparasitic C=200f spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=MSNS l=0.5u w=4.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 160 0 1 {name=MD1 l=2u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=MSNS l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 160 0 1 {name=MD1 l=2u w=115u ng=23 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 160 0 0 {name=MD2 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -160 0 1 {name=MPD l=2u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -160 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 160 0 1 {name=MNR l=2u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 160 0 0 {name=MREF l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 160 0 1 {name=MNR l=2u w=4.5u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 160 0 0 {name=MREF l=2u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1560 20 0 0 {name=RZ w=1e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1560 160 0 0 {name=CS model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -160 0 0 {name=MPS2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 160 0 0 {name=MREF2 l=2u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -160 0 0 {name=MPS3 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 160 0 0 {name=MREF3 l=2u w=6.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 160 0 0 {name=MREF2 l=2u w=1.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -160 0 0 {name=MPS3 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 160 0 0 {name=MREF3 l=2u w=5u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 0 3 1 {name=MQ l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 20 20 0 1 {name=l1 lab=SD}
 C {lab_wire.sym} 240 20 0 1 {name=l2 lab=P}
