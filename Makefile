@@ -17,10 +17,14 @@ XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x \
           --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: netlist
-netlist: $(NETLISTS) build/ortrip_core.spice
+netlist: $(NETLISTS) build/ortrip_core.spice build/ortrip_macro.spice
 
 # The drawn core's schematic: its own level over the two amplifiers
 build/ortrip_core.spice: spice/ortrip_core.spice build/xschem/ortrip_sum_amp.spice build/xschem/ortrip_ff_amp.spice
+	cat $^ > $@
+
+# The macro's schematic: both top levels over the core and the leaves
+build/ortrip_macro.spice: spice/ortrip.spice build/ortrip_core.spice $(NETLISTS)
 	cat $^ > $@
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

@@ -22,11 +22,11 @@ set root [file dirname $here]
 source [file join $here post.tcl]
 
 namespace eval run {
-    variable settle_time  150u
+    variable settle_time  100u
     variable settle_step  200n
     variable ramp_time    10u
     variable light_load   0.1m
-    variable hold_time    100u
+    variable hold_time    50u
     variable edge_time    2u
     variable preset_level 1.2
     variable pull_time    30u
@@ -254,10 +254,13 @@ proc run::presets {circuit} {
     set nodes [lsort -unique [list $vout $sense vsns xboard.out_mid xboard.pad \
         xboard.cap_esl xboard.cap_top xboard.sns_mid]]
     set lines ".ic [join [lmap node $nodes {format {v(%s)=%s} $node $preset_level}] { }]\n"
-    set close [expr {[spice_number $pull_time] + 1e-6}]
-    append lines "vsettle_pull settle_pull 0 pwl(0 0 $pull_time 0 [format %.6g $close] 1)\n"
-    append lines "ssettle_pull $vin xdut.xopen.ramp settle_pull 0 settle_switch\n"
-    append lines ".model settle_switch sw vt=0.5 vh=0.1 ron=$pull_on roff=1e12\n"
+    # a conductance faded in over 5 us by a PWL source, whose corners the
+    # time steps meet
+    set ramp xdut.xopen.ramp
+    set full [format %.6g [expr {[spice_number $pull_time] + 5e-6}]]
+    append lines "vsettle_pull settle_pull 0 pwl(0 0 $pull_time 0 $full 1)\n"
+    append lines [format "bsettle_pull %s %s i = (v(%s) - v(%s)) / %s * v(settle_pull)\n" \
+        $vin $ramp $vin $ramp $pull_on]
     return $lines
 }
 

@@ -94,11 +94,12 @@ proc place {cell top x y {orient 0}} {
 proc finish {top} {
     load $top
     select top cell
+    set size [box values]
     box values 0 0 0 0
     file mkdir build/layout/$top
     cd build/layout/$top
     writeall force
     gds write ${top}_magic
-    puts "$top: [box values]"
+    puts "$top: $size"
     quit -noprompt
 }

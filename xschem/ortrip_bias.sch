@@ -164,7 +164,7 @@ N 780 460 780 580 {}
 N 780 460 800 460 {}
 N 780 580 800 580 {}
 N 840 0 840 70 {}
-N 840 0 1160 0 {}
+N 840 0 1780 0 {}
 N 840 70 840 100 {}
 N 840 130 840 160 {}
 N 840 160 840 190 {}
@@ -175,15 +175,7 @@ N 840 490 840 520 {}
 N 840 520 840 550 {}
 N 840 580 840 610 {}
 N 840 610 840 700 {}
-N 840 700 1160 700 {}
-N 1160 0 1160 30 {}
-N 1160 0 1780 0 {}
-N 1160 570 1160 610 {}
-N 1160 670 1160 700 {}
-N 1160 700 1280 700 {}
-N 1280 570 1280 610 {}
-N 1280 670 1280 700 {}
-N 1280 700 1780 700 {}
+N 840 700 1780 700 {}
 N 1780 0 1780 70 {}
 N 1780 0 2220 0 {}
 N 1780 70 1780 100 {}
@@ -319,10 +311,7 @@ N 5900 490 5900 520 {}
 N 5900 520 5900 550 {}
 N 5900 580 5900 610 {}
 N 5900 610 5900 700 {}
-N 5900 700 6180 700 {}
-N 6180 570 6180 610 {}
-N 6180 670 6180 700 {}
-N 6180 700 6560 700 {}
+N 5900 700 6560 700 {}
 N 6560 0 6560 30 {}
 N 6560 0 6700 0 {}
 N 6560 90 6560 100 {}
@@ -469,13 +458,7 @@ N 10480 420 10480 460 {}
 N 10480 460 10480 550 {}
 N 10480 580 10480 610 {}
 N 10480 610 10480 700 {}
-N 10480 700 10680 700 {}
-N 10680 570 10680 610 {}
-N 10680 670 10680 700 {}
-N 10680 700 10800 700 {}
-N 10800 570 10800 610 {}
-N 10800 670 10800 700 {}
-N 10800 700 10940 700 {}
+N 10480 700 10940 700 {}
 C {iopin.sym} -300 0 0 1 {name=p1 lab=VIN}
 C {iopin.sym} -300 700 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 11000 150 0 0 {name=p3 lab=IB_EA}
@@ -522,10 +505,6 @@ C {sg13g2_pr/cap_cmim.sym} 2400 580 0 0 {name=C7 model=cap_cmim w=20e-6 l=20e-6 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2720 100 0 0 {name=MP6 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7280 540 0 0 {name=MN14 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 6940 580 0 0 {name=C2 model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1160 60 2 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1160 640 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 6180 640 0 0 {name=C5 model=cparasitic C=100f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1280 640 0 0 {name=C6 model=cparasitic C=100f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9090 100 0 0 {name=MFT l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8980 340 0 0 {name=MF1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9240 340 0 1 {name=MF2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -552,8 +531,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 8440 460 0 0 {name=MI2 l=1u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_pmos.sym} 10500 340 0 1 {name=MG2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 10460 580 0 0 {name=MG3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 10280 580 0 1 {name=MG4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 10680 640 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 10800 640 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9540 100 0 1 {name=MPR l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3380 110 0 0 {name=RU1 w=0.5e-6 l=675e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 3380 480 0 0 {name=RU2 w=0.5e-6 l=450e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -578,9 +555,6 @@ C {lab_pin.sym} 280 310 0 1 {name=l5 lab=VGN}
 C {lab_pin.sym} 460 100 0 0 {name=l6 lab=VGP}
 C {lab_pin.sym} 500 250 0 1 {name=l7 lab=VC}
 C {lab_pin.sym} 840 370 0 1 {name=l8 lab=VPC}
-C {lab_pin.sym} 1160 90 0 1 {name=l9 lab=VGP}
-C {lab_pin.sym} 1160 570 0 1 {name=l10 lab=VGN}
-C {lab_pin.sym} 1280 570 0 1 {name=l11 lab=VC}
 C {lab_pin.sym} 1740 100 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 1740 580 0 0 {name=l13 lab=VGN}
 C {lab_pin.sym} 1780 250 0 1 {name=l14 lab=X}
@@ -608,7 +582,6 @@ C {lab_pin.sym} 5560 580 0 0 {name=l35 lab=VN}
 C {lab_pin.sym} 5900 300 0 1 {name=l36 lab=IB_FA}
 C {lab_pin.sym} 5860 460 0 0 {name=l37 lab=VC}
 C {lab_pin.sym} 5860 580 0 0 {name=l38 lab=VN}
-C {lab_pin.sym} 6180 570 0 1 {name=l39 lab=VN}
 C {lab_pin.sym} 6560 100 0 0 {name=l40 lab=NEAR}
 C {lab_pin.sym} 6660 220 0 0 {name=l41 lab=RD}
 C {lab_pin.sym} 6660 340 0 0 {name=l42 lab=HOLD}
@@ -636,8 +609,6 @@ C {lab_pin.sym} 10330 100 0 0 {name=l63 lab=VGP}
 C {lab_pin.sym} 10220 340 0 0 {name=l64 lab=G}
 C {lab_pin.sym} 10520 340 0 1 {name=l65 lab=RM}
 C {lab_pin.sym} 10180 460 0 0 {name=l66 lab=GF}
-C {lab_pin.sym} 10680 570 0 1 {name=l67 lab=RS}
-C {lab_pin.sym} 10800 570 0 1 {name=l68 lab=FO}
 C {lab_pin.sym} 80 220 0 0 {name=l69 lab=VIN}
 C {lab_pin.sym} 280 220 0 1 {name=l70 lab=VIN}
 C {lab_pin.sym} 80 460 0 0 {name=l71 lab=VSS}

@@ -32,8 +32,6 @@ N -660 -160 -440 -160 {lab=G}
 N -400 -130 -400 -60 {lab=VOUT}
 N -400 -60 -240 -60 {lab=VOUT}
 N -660 -160 -660 40 {lab=G}
-N -660 40 -660 90 {lab=G}
-N -660 150 -660 340 {lab=VSS}
 N 20 -360 20 -190 {lab=VIN}
 N 20 -190 20 -160 {lab=VIN}
 N -660 40 -80 40 {lab=G}
@@ -120,11 +118,10 @@ N 1560 -40 1960 -40 {lab=LIM}
 T {4.4 mm at 0.5 um: 25 mA at VSD 0.6 V, slow_cold} -390 -300 0 0 0.2 0.2 {}
 T {0.5 um is the shortest hv PMOS rated for 3.3 V} -390 -285 0 0 0.2 0.2 {}
 T {10 um fingers, 11 blocks of 40} -390 -270 0 0 0.2 0.2 {}
-T {gate wire across the array} -645 150 0 0 0.2 0.2 {}
 T {one whole finger of M1, 1/440} 30 -270 0 0 0.2 0.2 {}
 T {sense diode, 2 um against
 drain-induced lowering} -150 205 0 0 0.2 0.2 {}
-T {one finger of MD1, 1/23} 235 205 0 0 0.2 0.2 {}
+T {one finger of MD1, 1/24} 235 205 0 0 0.2 0.2 {}
 T {ten fingers of 2 um} 160 -120 0 0 0.2 0.2 {}
 T {copy of MPS} 790 -270 0 0 0.2 0.2 {}
 T {fast path, 2 x MPS; a 10 x copy
@@ -150,9 +147,8 @@ C {iopin.sym} -900 220 0 1 {name=p11 lab=ILIM}
 C {opin.sym} 1960 -40 0 0 {name=p12 lab=LIM}
 C {opin.sym} 1960 0 0 0 {name=p13 lab=NEAR}
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -160 0 0 {name=M1 l=0.5u w=400u ng=40 m=11 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -660 120 0 0 {name=C1 model=cparasitic C=200f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=MSNS l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 160 0 1 {name=MD1 l=2u w=115u ng=23 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 160 0 1 {name=MD1 l=2u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 160 0 0 {name=MD2 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -160 0 1 {name=MPD l=2u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -160 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
