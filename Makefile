@@ -59,14 +59,18 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	klayout -zz -rd source=build/layout/$*/$*_magic.gds -rd target=$@ -r layout/extblock.py
 
 # Extraction with parallel fingers merged, which signoff takes as the cell's
-# extracted netlist
+# extracted netlist. Each MOS gets pre_layout=0, because the extraction
+# already holds the wiring and fringe capacitance that the kit's models
+# otherwise estimate.
 build/layout/%.merged.spice: build/layout/%.gds layout/extract.tcl
 	@rm -rf build/layout/$*/extract
 	@mkdir -p build/layout/$*/extract
 	cd build/layout/$*/extract && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
 	@grep -q "^$*: extracted" build/layout/$*/extract/extract.log || { tail -20 build/layout/$*/extract/extract.log; exit 1; }
-	cp build/layout/$*/extract/$*.spice $@
+	@! grep -q '^+' build/layout/$*/extract/$*.spice || { echo "$*: continued device lines"; exit 1; }
+	sed -E '/ sg13_hv_[np]mos /s/$$/ pre_layout=0/' build/layout/$*/extract/$*.spice > $@
+	@test "$$(grep -c ' sg13_hv_[np]mos ' $@)" = "$$(grep -c 'pre_layout=0' $@)"
 
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 

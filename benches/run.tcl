@@ -6,31 +6,32 @@
 # Newton reaches this regulator's operating point only from close by, and a
 # hint written for the schematic names nets that extraction renames. So the
 # circuit of benches/BENCH.spice, with the PARAM=VALUE overrides (a
-# loop-breaking fixture made small, say), is first settled in a transient:
-# its supply source, which every deck names vsupply, rises from 0 to the
-# corner's VDD with the output capacitor preset to 1.2 V and the soft-start
-# ramp pulled to VIN once the bias is up, and the same transient steps an
-# extra sink at VOUT to each heavier load of the comma-separated LOADS,
-# given in rising order. Every node voltage it reaches becomes a .nodeset of
-# the deck itself, picked by the parameter load, and the deck then runs as
-# written. Parameters after -- (a board of another capacitor, say) hold in
-# both runs. Run by signoff as a command bench, with $SIGNOFF_HEADER,
-# $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
+# loop-breaking fixture made small, say), is first started for real: its
+# supply source, which every deck names vsupply, rises from 0 to 3.3 V in a
+# transient from rest at 0.1 mA and then falls to the corner's VDD, and the
+# same transient steps an extra sink at VOUT to each heavier load of the
+# comma-separated LOADS, given in rising order. Every node voltage it
+# reaches becomes a .nodeset of the deck itself, picked by the parameter
+# load, and the deck then runs as written. Parameters after -- (a board of
+# another capacitor, say) hold in both runs. Run by signoff as a command
+# bench, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here post.tcl]
 
 namespace eval run {
-    variable settle_time  100u
+    variable settle_time  260u
     variable settle_step  200n
     variable ramp_time    10u
     variable light_load   0.1m
     variable hold_time    50u
     variable edge_time    2u
-    variable preset_level 1.2
-    variable pull_time    30u
-    variable pull_on      10k
+    variable start_supply 3.3
+    variable lower_time   200u
+    variable lower_edge   20u
+    variable pull_time    160u
+    variable pull_current 0.4u
 }
 
 interp alias {} run::environment {} post::environment
@@ -231,16 +232,16 @@ proc run::nodesets {loads settled} {
     return [join $lines \n]
 }
 
-# The settling run's head start. The output capacitor and the board's
-# output nodes start at the regulated level, so the start need not charge
-# 4 uF, and once the bias is up a fixture pulls the soft-start ramp to VIN,
-# where it would end only some 500 us later. Neither is in the deck that
-# makes the figures, which starts from the nodes this run reaches and
-# checks that they are the regulated state.
-proc run::presets {circuit} {
-    variable preset_level
+# The soft-start ramp climbs to VIN at about 6 mV/us once the start is
+# over, and a Newton start from a ramp still short of VIN can fall into a
+# false state with VOUT below zero. So once the start is over, a fixture
+# in the settling run moves the ramp toward VIN at 0.1 V/us, either way,
+# which is slow enough to leave the loop in its regulated state. The deck
+# that makes the figures has no such fixture: it starts from the nodes
+# this run reaches and checks that they are the regulated state.
+proc run::ramp_pull {circuit} {
     variable pull_time
-    variable pull_on
+    variable pull_current
     set board {}
     foreach line [split $circuit \n] {
         if {[regexp -nocase {^\s*xboard\s} $line]} {
@@ -250,17 +251,12 @@ proc run::presets {circuit} {
     if {[llength $board] != 1} {
         error "the deck has [llength $board] boards named xboard, not one"
     }
-    lassign [lindex $board 0] - - vin vout sense
-    set nodes [lsort -unique [list $vout $sense vsns xboard.out_mid xboard.pad \
-        xboard.cap_esl xboard.cap_top xboard.sns_mid]]
-    set lines ".ic [join [lmap node $nodes {format {v(%s)=%s} $node $preset_level}] { }]\n"
-    # a conductance faded in over 5 us by a PWL source, whose corners the
-    # time steps meet
+    set vin [lindex $board 0 2]
     set ramp xdut.xopen.ramp
     set full [format %.6g [expr {[spice_number $pull_time] + 5e-6}]]
-    append lines "vsettle_pull settle_pull 0 pwl(0 0 $pull_time 0 $full 1)\n"
-    append lines [format "bsettle_pull %s %s i = (v(%s) - v(%s)) / %s * v(settle_pull)\n" \
-        $vin $ramp $vin $ramp $pull_on]
+    set lines "vsettle_pull settle_pull 0 pwl(0 0 $pull_time 0 $full 1)\n"
+    append lines [format "bsettle_pull %s %s i = %s * v(settle_pull) * tanh((v(%s) - v(%s)) / 0.05)\n" \
+        $vin $ramp $pull_current $vin $ramp]
     return $lines
 }
 
@@ -271,6 +267,9 @@ proc run::bench {bench loads overrides {shared {}}} {
     variable light_load
     variable hold_time
     variable edge_time
+    variable start_supply
+    variable lower_time
+    variable lower_edge
     variable ::root
     set folder [environment SIGNOFF_DIR]
     lassign [split_deck [file join $root benches $bench.spice]] circuit control
@@ -298,8 +297,17 @@ proc run::bench {bench loads overrides {shared {}}} {
     set hold [spice_number $hold_time]
     set edge [spice_number $edge_time]
     set first [expr {$settle_for - $hold}]
-    set settle $head[ramped_supply $circuit "0 0 $ramp_time [environment SIGNOFF_VDD]"]\n
-    append settle [presets $circuit]
+    # The regulator starts at 3.3 V, where the gate has headroom: at 1.8 V
+    # the gate collapses part way up (design notes 8.13), an event that the
+    # settling steps cannot follow. VIN then falls to the corner's VDD,
+    # long before the settling time.
+    set supply [spice_number [environment SIGNOFF_VDD]]
+    set high [expr {max($supply, [spice_number $start_supply])}]
+    set lower [spice_number $lower_time]
+    set supply_wave [format "0 0 %s %.6g %.6g %.6g %.6g %.6g" $ramp_time $high $lower $high \
+        [expr {$lower + [spice_number $lower_edge]}] $supply]
+    set settle $head[ramped_supply $circuit $supply_wave]\n
+    append settle [ramp_pull $circuit]
     if {[llength $overrides] > 0} {
         append settle ".param [join $overrides { }]\n"
     }

@@ -94,7 +94,7 @@ set capacitors {
     C2      {52.0   RAMP   VSS}
     C7      {20.0   K      VSS}
     CF      {18.3   FO     VSS}
-    CN      {20.0   NEAR   VIN}
+    CN      {20.0   VIN    NEAR}
 }
 
 # ----------------------------------------------------------------------------
@@ -122,13 +122,16 @@ set nmos_row {
 }
 set cap_order {C2 C7 CF CN}
 
-# Channel tracks from the NMOS row up to the PMOS row. FB has only VSS
-# beside it, because it is the regulator's feedback node, and VGP comes last,
-# next to its line over the PMOS wells.
+# Channel tracks from the NMOS row up to the PMOS row. FB and VREF lie at
+# the bottom with VSS between them and the quietest nodes (sources of the
+# bias cascodes) above VREF, because any ripple on either reaches the error
+# amplifier's inputs amplified some 300 times at the pass gate. The NMOS
+# bias gates (VC, VN) carry some VIN ripple and stay two tracks away. VGP
+# comes last, next to its line over the PMOS wells.
 set tracks {
-    FB VSS IB_EA IB_SA IB_FA NEA NSA NFA NA VN VC NV NV2 VPC VGN NN2 NR X
-    K UV UB UT UD UO UTAIL RAMP RC HOLD HN LIM GF GD G RM RS FO FD FT
-    RD ILIM NPC NEAR NPV NP1 NP2 NP3 GTAIL VREF VIN VGP
+    FB VSS VREF NV NV2 NA NEA NSA NFA NN2 NR VC VN VGN X IB_EA IB_SA IB_FA
+    VPC K UV UB UT UD UO UTAIL RAMP RC HOLD HN LIM GF GD G RM RS FO FD FT
+    RD ILIM NPC NEAR NPV NP1 NP2 NP3 GTAIL VIN VGP
 }
 
 # ports by edge, in the schematic's order
@@ -409,6 +412,10 @@ set east [expr {max($east, $cursor)}]
 set cap_base -12.5
 set cursor 0.0
 foreach name $cap_order {
+    # CN's bottom plate, over the channel, is NEAR, which is still while
+    # the regulator runs, and its VIN top plate stays east of the ends of
+    # the FB and VREF tracks
+    if {$name eq "CN"} {set cursor [expr {max($cursor, $east - 28.0)}]}
     set cursor [capacitor $name $cursor]
 }
 set east [expr {max($east, $cursor)}]

@@ -546,7 +546,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4400 460 0 0 {name=MUI2 l=1u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 2560 580 0 0 {name=MNU l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7600 540 0 0 {name=MNP l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6680 100 0 0 {name=MPN l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 6560 60 2 0 {name=CN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6560 60 0 0 {name=CN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 220 0 1 {name=l1 lab=VPC}
 C {lab_pin.sym} 240 220 0 0 {name=l2 lab=VPC}
 C {lab_pin.sym} 120 340 0 1 {name=l3 lab=VC}
