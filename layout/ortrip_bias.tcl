@@ -95,6 +95,7 @@ set capacitors {
     C7      {20.0   K      VSS}
     CF      {18.3   FO     VSS}
     CN      {20.0   VIN    NEAR}
+    CU      {8.0    UV     VSS}
 }
 
 # ----------------------------------------------------------------------------
@@ -120,7 +121,7 @@ set nmos_row {
     MG3 MG4
     MN9 MN10 MN11 MN12
 }
-set cap_order {C2 C7 CF CN}
+set cap_order {C2 C7 CF CU CN}
 
 # Channel tracks from the NMOS row up to the PMOS row. FB and VREF lie at
 # the bottom with VSS between them and the quietest nodes (sources of the

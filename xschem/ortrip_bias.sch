@@ -54,6 +54,8 @@ rising, 3 uA at 1.8 V} 3535 80 0 0 0.2 0.2 {}
 T {40/1 keeps VSG low for VIN 1.8 V, slow_cold} -255.432 72 0 0 0.2 0.2 {}
 T {UV is high while VIN is
 below the threshold} 4505 192 0 0 0.2 0.2 {}
+T {96 fF slows the monitor's
+snap to some 20 ns} 4590 455 0 0 0.2 0.2 {}
 T {wide, keeps MFO out of triode at VIN 1.8 V} 9260.39 44.07 0 0 0.2 0.2 {}
 T {sets the limit before the keeper lets go} 10025 72 0 0 0.2 0.2 {}
 T {0.18 to 0.33 V across MN4 and
@@ -278,7 +280,11 @@ N 4420 340 4420 430 {}
 N 4420 340 4480 340 {}
 N 4420 460 4420 490 {}
 N 4420 490 4420 700 {}
-N 4420 700 4980 700 {}
+N 4420 700 4560 700 {}
+N 4560 700 4980 700 {}
+N 4480 340 4560 340 {}
+N 4560 340 4560 440 {}
+N 4560 500 4560 700 {}
 N 4980 0 4980 70 {}
 N 4980 0 6560 0 {}
 N 4980 70 4980 100 {}
@@ -546,6 +552,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4400 460 0 0 {name=MUI2 l=1u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 2560 580 0 0 {name=MNU l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7600 540 0 0 {name=MNP l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6680 100 0 0 {name=MPN l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4560 470 0 0 {name=CU model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 6560 60 0 0 {name=CN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 220 0 1 {name=l1 lab=VPC}
 C {lab_pin.sym} 240 220 0 0 {name=l2 lab=VPC}
