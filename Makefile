@@ -80,7 +80,9 @@ RUN      ?= build/signoff/ortrip
 RUN_NAME ?= the sign-off run in $(RUN)
 
 .PHONY: plots curves
-plots: doc/plots/ortrip_core_layout.png $(SCHEMATIC_PLOTS) curves
+LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%_layout.png)
+
+plots: $(LAYOUT_PLOTS) $(SCHEMATIC_PLOTS) curves
 
 # Datasheet curves from the records of the last sign-off run (make check),
 # the supply rejection from the model in Icarus at every corner
@@ -89,7 +91,7 @@ curves: benches/curves.tcl benches/plot.tcl model/model.tcl model/ortrip.sv
 	@command -v rsvg-convert > /dev/null || { echo "rsvg-convert not found (librsvg2-bin)"; exit 1; }
 	tclsh benches/curves.tcl $(RUN) doc/plots "$(RUN_NAME)"
 
-doc/plots/ortrip_core_layout.png: build/layout/ortrip_core.gds layout/plot_layout.py
+doc/plots/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	@mkdir -p doc/plots
 	klayout -zz -rd source=$< -rd layers=$(LYP) -rd target=$@ -r layout/plot_layout.py
 
