@@ -611,3 +611,137 @@ its own parameter text. The kit's rppd symbol prints its value as a long
 formula that xschem 3.4.7 does not evaluate; the plots of `make plots` show
 the evaluated value, the editor the formula. Three planted faults were
 rewritten for the new drawings and still change the same netlist line.
+
+14 Drawn leaves
+---------------
+
+The pass device, the error amplifier and the bias generator are drawn by
+one Magic script each (layout/ortrip_pass.tcl, ortrip_error_amp.tcl and
+ortrip_bias.tcl) over the primitives of layout/draw.tcl, and every leaf is
+simulated from its own extraction with parallel fingers merged (`make
+layout`, layout/extract.tcl). The figures of this section come from
+`signoff sim` runs at the named corners without mismatch, on the commits
+named, unless a note says otherwise.
+
+14.1 Merged extraction of the core
+   Magic's extraction of the core (101 transistors, 1027 fF of wiring)
+   against the merged one (26 transistor lines, 1002 fF), with the other
+   leaves still schematics, at typical (commit 2779134): psr_1mhz 77.809
+   and 77.807 dB, pm_sum_amp 61.18 and 61.41 degrees (crossing 6.75 and
+   6.75 MHz), pm_ff_amp 57.43 and 57.83 degrees (14.88 and 14.87 MHz). The
+   merge loses 2.4 % of the wiring, which is all that moves. A first
+   merged netlist read pm_ff_amp 56.05 degrees and a summing crossing of
+   6.02 MHz, because its devices lacked pre_layout=0: the kit's models then
+   add their own estimate of fringe and overlap capacitance on top of the
+   extracted wiring. The Makefile now adds pre_layout=0 to every MOS of a
+   merged extraction and checks that none is missed.
+
+14.2 Settling start
+   A settling run that started with the output capacitor preset to 1.2 V,
+   VIN rising straight to the corner's supply and the soft-start ramp
+   pulled to VIN by 10 kOhm after 30 us (commit 2779134) settled the
+   regulation bench in 11.2 s against 14.3 s at typical and in half the
+   time at 3.3 V. With every leaf drawn it stopped in the psr bench at
+   typical with a timestep too small at the VIN trace at 42.4 us, when the
+   fast ramp had thrown the gate to 0.03 V and 152 mA through the pass
+   device; a ramp moved at 0.4 uA stopped at 31.1 us, and 20 Ohm across the
+   VIN trace's inductance in the settling deck changed neither time. The
+   settling run now starts at 3.3 V as before (note 4.7), and from 160 us a
+   fixture moves the ramp toward VIN at 0.1 V/us, so the node voltages are
+   taken at 260 us whatever the corner's supply, where the ramp's own climb
+   took 400 us plus 400 us a volt above 1.8 V. The figures are the same as
+   with the old start to the last digit at fast_hot and slow_cold
+   (regulation, commit 2779134's circuit).
+
+14.3 Rows moved by drawing
+   With every leaf drawn (commit b72f9f6, before the pre_layout=0 of note
+   14.1) psr_1mhz fell to 49.8 dB at
+   typical, with the error amplifier's input coupling at -54 dB against
+   -78.8 dB before. Drawing one leaf at a time placed the loss in the bias
+   generator (54.4 dB), and its extraction showed 32 fF from VIN to VREF:
+   the VREF track ran beside the VIN track across the whole channel. Moved
+   to the bottom of the channel it left 0.3 fF and 63.8 dB, then the bias
+   lines IB_EA to IB_FA beside VREF and the NMOS cascode gate VC beside FB
+   (22.3 fF, which alone moved the gate ripple from 0.90 to 0.98 of VIN in
+   a run with that capacitance removed). The channel now holds FB, VSS and
+   VREF at its bottom, with the sources of the bias cascodes above VREF
+   (67.7 dB with the bias alone drawn). The capacitor CN, whose VIN plate
+   lay over the channel, was turned so that its channel-side plate is NEAR.
+   The error amplifier drawn alone gives 71.8 dB, its gate ripple 1.08
+   times VIN against 1.0025 with its schematic; removing each of its
+   larger couplings onto VE in turn moved the gate ripple by less than
+   0.5 %, so the cause lies in the folded branch as drawn, not in one
+   capacitance, and it is not traced. With every leaf drawn PSR at 1 MHz
+   reads 66.6 dB at typical, 62.0 at slow_cold, 64.3 at slow_hot and 74.6
+   at fast_hot (commit b3ddfbf), against 70.3 to 77.8 dB with the three
+   leaves as schematics.
+
+14.4 Start of the drawn bias at slow_cold
+   The start to 3.3 V at slow_cold stopped with a timestep too small at
+   4.3 us, where VIN crossed the monitor's threshold and the monitor's
+   inverter snapped with no more load than its wiring; the schematic had
+   100 fF of estimates on nearby nodes. 100 fF on UV, or on UO, let the
+   same start run through. CU (8 by 8 um, 96 fF) now loads UV.
+
+14.5 Sense device and limit mirrors
+   The sense device is one whole 10 um finger at the array's centre (1:440)
+   and the division to I_LIM moved into the sense mirror (MD1 of 22 fingers
+   of 5 um against MD2 of one); the limit's NMOS mirrors are fingers of
+   0.5 um (MNR 9, MREF 4, MREF2 3, MREF3 10) and the PMOS ones fingers of
+   2 um. MREF2 of 3 fingers puts NEAR at 0.75 I_LIM in place of 0.7, and
+   the fast path is 2 x MPS against 2.5 x MREF. With 23 MD1 fingers and the
+   other leaves schematics the shorted current read 83.0 to 101.6 mA at
+   3.3 V and the start peak at slow_cold 150.9 mA, over its 150 mA row.
+   24 fingers, meant to lower the limit, raised it (85.8 to 104.7 mA with
+   every leaf drawn, start peak 152.2 mA), because a larger MD1 passes a
+   smaller share of the sense current to LIM. With 22 fingers the limit
+   reads 78.7 and 81.1 mA at slow_hot and slow_cold, the start peak at
+   slow_cold 147.6 mA and the 25 mA start at slow_hot 185.0 us (commit
+   9828885 with MD1 changed, every leaf drawn).
+
+14.6 A short landing on the regulated output
+   0.1 Ohm landing on the VOUT pin at 25 mA and 3.3 V discharges the output
+   capacitor through the trace with a time constant near 0.45 us, so VSNS
+   falls 25 % in 110 ns. The error amplifier slews VE from 0.48 to 0.02 V in
+   about 100 ns (a few microamperes into some 100 fF), the summing amplifier
+   takes the gate from 2.27 to 0.69 V by 200 ns, and the VIN current peaks
+   at 488 mA at 0.24 us; LIM reaches 0.75 V only then, and the current is
+   held at 96 mA by 1.7 us (typical, every leaf drawn, design-time run of
+   the startup deck's landing). Three attempts, each on the same run with
+   the pass cell's netlist changed: the fast path four times stronger
+   (MPS3 and MREF3 times 4) gave 381 mA; RZ 3.25 times larger, so that
+   the same excess current lifts LIM further at once, gave 402 mA; both
+   together 342 mA and a limit that rang. The peak comes within 0.2 us,
+   before any current-mode loop with microampere currents can act, and the
+   parts that set it, the error amplifier's slew and the summing
+   amplifier's drive, are what the regulation loop needs for its 1 MHz
+   bandwidth. A floor on VE would also hold the 25 mA start at VIN 1.8 V,
+   which needs VE down to about 0.17 V. The row short_on_peak stays open.
+
+14.7 Current paths of the pass cell
+   The pass path is sized for 120 mA at 125 C at half the densities of the
+   kit's table. The array is 7 rows of 63 fingers under one n-well and
+   ring (31, the sense finger, 31), each row with four Metal3 straps, and
+   eight TopMetal1 teeth over Metal4 and Metal5 take the straps to a 17 um
+   VIN bus on the north and a 17 um VOUT bus on the south. The cut counts
+   below were counted on the GDS of commit 9828885 by a KLayout script run
+   by hand.
+
+   ============================  =========  =========  ========
+   Level                         VIN side   VOUT side  Needed
+   ============================  =========  =========  ========
+   Contacts                      6699       6670       800
+   Via1                          5544       5520       600
+   Via2                          2310       2236       600
+   Via3                          2688       2664       600
+   Via4                          8016       8016       600
+   TopVia1                       2280       2280       172
+   TopMetal1 at the bus edge     23.4 um    23.4 um    16 um
+   TopMetal1 bus                 17.0 um    17.0 um    16 um
+   ============================  =========  =========  ========
+
+   The most loaded tooth carries about 37 mA against 44 mA for its
+   5.855 um, and the most loaded Metal3 strap 1.13 mA against 2.2 mA. The
+   Metal1 of a column carries 0.14 mA against 0.15 mA on its own, 0.35 mA
+   with the Metal2 above it. Two n-tap strips beside the sense column keep
+   every source within 20 um of a tie (LU.a).

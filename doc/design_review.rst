@@ -260,6 +260,113 @@ run is not built yet and the item stands in signoff/pending.
        amplifier's output current at 0.6 (design-time, fast_hot) started in
        96.8 us with a 99.5 mA peak, so the limit covers DR4.
 
+   * - DR20
+     - The core's floor plan is 89 % empty, drawn by a channel router of one
+       wire width and single-cut vias, which cannot draw a pass device that
+       carries 120 mA.
+     - serious for the next layouts
+     - The pass device, the error amplifier and the bias generator are
+       drawn by placement and explicit straps over the few primitives of
+       layout/draw.tcl, with hand-ordered tracks and no router. The core is
+       drawn again at about half its area with the feed-forward trim; not
+       built yet.
+     - the area of every drawn leaf (run G): pass 16,862 um2, error
+       amplifier 20,215 um2, bias 29,655 um2 (CU added), core 44,535 um2
+       unchanged. The core's redraw is open with the trim.
+   * - DR21
+     - The model gives 1.2 V from a dead supply, into 200 mA, and 2.0 V from
+       a 1.0 V reference, with no warning.
+     - serious
+     - Dropout, limit, the VIN monitor's thresholds and warnings outside the
+       fitted ranges (architecture 11).
+     - open: the model over its whole range is not built yet.
+   * - DR22
+     - The model is fitted at 25 mA and the corner's VIN alone and compared
+       only at 1 MHz.
+     - serious
+     - Fits at four loads and both ends of VIN, interpolated, and rows of
+       the project's own on 100 kHz, 10 MHz, 0.1 mA, 3.3 V and the load step.
+     - open: not built yet.
+   * - DR23
+     - Three one-line mutations of the model pass its testbench.
+     - serious
+     - Hand-computed answers that reach every path of a real fit, and the
+       mutations as patches that must fail it.
+     - open: not built yet.
+   * - DR24
+     - The datasheet claims boards beyond the combinations run.
+     - serious
+     - Run the combined boards at the four corners, or narrow the claim.
+     - open: the datasheet's board section still gives run E's one-at-a-time
+       changes at typical and slow_cold, and says so.
+   * - DR25
+     - The datasheet lacks dropout, separate line and load regulation,
+       noise, PSR over load and VIN, absolute maximum ratings, pin
+       capacitance, macro area and the lowest current limit.
+     - serious
+     - Architecture 12.
+     - open: comes with the drawn macro. The lowest current limit at VIN
+       1.8 V is in the datasheet's table (run G).
+   * - DR26
+     - 0.1 Ohm landing on the VOUT pin at 25 mA draws 0.4 to 0.5 A for
+       about 2.5 us.
+     - serious
+     - The startup bench lands the short at both ends of VIN and prints
+       short_on_peak_ma and the time to the limit, held by the project's
+       row short_on_peak at 150 mA. Three attempts on the limit's speed
+       reached 342 to 402 mA (design notes 14.6): the peak comes within
+       0.2 us, set by the error amplifier's slew and the summing
+       amplifier's drive.
+     - startup at every corner (run G): short_on_peak open in
+       signoff/pending with its figures; the current is held at the limit
+       within 0.6 to 4.2 us.
+   * - DR27
+     - The sense device is a 4.4 um finger against 10 um fingers, and the
+       limit's mirrors are single fingers of 1.4 to 6.25 um.
+     - minor
+     - The sense device is one whole finger at the array's centre (1:440)
+       with the division in the sense mirror, and the mirrors are 0.5 um
+       and 2 um fingers in integer counts (design notes 14.5).
+     - startup: current_limit at every corner (run G).
+   * - DR28
+     - Magic's one transistor a finger makes every run about four times
+       slower with all leaves drawn.
+     - serious
+     - layout/extract.tcl merges parallel fingers into m, and every leaf's
+       merged netlist is its extracted netlist; the settling start is
+       shortened (design notes 14.1, 14.2).
+     - the core's figures with and without the merge (design notes 14.1),
+       the bench times on the extracted leaves (design notes 14.8) and the
+       time of run G.
+   * - DR29
+     - The macro's bench probes nets that flattening renames and includes a
+       second ortrip.
+     - serious
+     - Benches on the flat macro probe only labelled nets; the macro carries
+       2 pF of drawn cap_cmim on VIN.
+     - open: the macro is not drawn yet (signoff/pending macro_layout).
+   * - DR30
+     - The macro's 50 dB row would pass a 6 fF slip from VIN onto FB.
+     - serious
+     - No crossing of FB, VE or VREF by VIN, VINFF or G without a VSS plate,
+       and a goal of 65 dB on the macro.
+     - open: the macro is not drawn yet. Inside the leaves: FB and VREF
+       lie at the bottom of the bias channel beside VSS and quiet tracks
+       (0.06 fF and 0.33 fF from VIN after 0.8 and 32 fF first), and the
+       error amplifier's FB and VREFG see 0 fF of VIN (design notes 14.3).
+   * - DR31
+     - The model starts 100 us early and never shuts down.
+     - serious
+     - The monitor's thresholds and a start at the ramp's rate from the
+       present VOUT, with a comparison row.
+     - open: not built yet.
+   * - DR32
+     - Metal sized at 105 C for a 125 C part.
+     - minor
+     - The pass path is sized for 120 mA at half the table's densities.
+     - the widths and cut counts of the pass cell in design notes 14.7, at
+       least 8 times the cuts needed at every level.
+
 3 Planted faults
 ----------------
 

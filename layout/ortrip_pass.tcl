@@ -312,9 +312,9 @@ tie $mn VSS [dict get $ch0 VSS]
 # channel 1 and the sense diode row: MD1, MD2 at the east end
 set ch1 [channel [expr {[lindex $mn 4] + 1.0}] {ILIM VSS SD P}]
 gate $mn ILIM [dict get $ch1 ILIM]
-set md [mos n 5.0 2.0 25 0.5 [expr {[dict get $ch1 P] + 1.2}]]
+set md [mos n 5.0 2.0 23 0.5 [expr {[dict get $ch1 P] + 1.2}]]
 set pattern {}
-for {set k 0} {$k < 25} {incr k} {lappend pattern [expr {$k % 2 ? "SD" : "VSS"}]}
+for {set k 0} {$k < 23} {incr k} {lappend pattern [expr {$k % 2 ? "SD" : "VSS"}]}
 lappend pattern P
 columns $md $pattern $ch1
 tie $md VSS [dict get $ch1 VSS]

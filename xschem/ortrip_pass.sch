@@ -121,7 +121,7 @@ T {10 um fingers, 11 blocks of 40} -390 -270 0 0 0.2 0.2 {}
 T {one whole finger of M1, 1/440} 30 -270 0 0 0.2 0.2 {}
 T {sense diode, 2 um against
 drain-induced lowering} -150 205 0 0 0.2 0.2 {}
-T {one finger of MD1, 1/24} 235 205 0 0 0.2 0.2 {}
+T {one finger of MD1, 1/22} 235 205 0 0 0.2 0.2 {}
 T {ten fingers of 2 um} 160 -120 0 0 0.2 0.2 {}
 T {copy of MPS} 790 -270 0 0 0.2 0.2 {}
 T {fast path, 2 x MPS; a 10 x copy
@@ -148,7 +148,7 @@ C {opin.sym} 1960 -40 0 0 {name=p12 lab=LIM}
 C {opin.sym} 1960 0 0 0 {name=p13 lab=NEAR}
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -160 0 0 {name=M1 l=0.5u w=400u ng=40 m=11 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=MSNS l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 160 0 1 {name=MD1 l=2u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 160 0 1 {name=MD1 l=2u w=110u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 160 0 0 {name=MD2 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -160 0 1 {name=MPD l=2u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -160 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
