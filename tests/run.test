@@ -58,6 +58,23 @@ test supply-two {a deck with two vsupply lines fails} -body {
 } -returnCodes error -match glob -result {*2 supply sources*}
 
 # ----------------------------------------------------------------------------
+# The settling run's ramp fixture
+# ----------------------------------------------------------------------------
+
+test pull-board {the ramp fixture pulls from the board's VIN net, at 0.4 uA from 160 us} -body {
+    set lines [split [string trim [run::ramp_pull [string map {" vin " " vdd_pin "} $deck_circuit]]] \n]
+    list [lindex $lines 0] [lindex $lines 1]
+} -result {{vsettle_pull settle_pull 0 pwl(0 0 160u 0 0.000165 1)} {bsettle_pull vdd_pin xdut.xopen.ramp i = 0.4u * v(settle_pull) * tanh((v(vdd_pin) - v(xdut.xopen.ramp)) / 0.05)}}
+
+test pull-no-board {a deck without xboard fails} -body {
+    run::ramp_pull [string map {xboard xmain} $deck_circuit]
+} -returnCodes error -match glob -result {*0 boards*}
+
+test pull-two-boards {a deck with two boards fails} -body {
+    run::ramp_pull "$deck_circuit\nxboard s2 v2 o2 n2 r2 q2 0 ortrip_board"
+} -returnCodes error -match glob -result {*2 boards*}
+
+# ----------------------------------------------------------------------------
 # A point of an ASCII raw file
 # ----------------------------------------------------------------------------
 
