@@ -22,7 +22,7 @@ source [file join $here post.tcl]
 
 namespace eval run {
     variable settle_time  260u
-    variable settle_step  200n
+    variable settle_steps {200n 150n 100n}
     variable ramp_time    10u
     variable light_load   0.1m
     variable hold_time    50u
@@ -262,7 +262,7 @@ proc run::ramp_pull {circuit} {
 
 proc run::bench {bench loads overrides {shared {}}} {
     variable settle_time
-    variable settle_step
+    variable settle_steps
     variable ramp_time
     variable light_load
     variable hold_time
@@ -324,12 +324,23 @@ proc run::bench {bench loads overrides {shared {}}} {
         append settle "isettle vout 0 pwl($wave)\n"
     }
     append settle ".control\nalterparam load = $light_load\nreset\n"
-    append settle [format "tran %.6g %.6g %.6g %s uic\n" [expr {$hold / 2}] $time $first $settle_step]
-    append settle "linearize\nset filetype = ascii\nwrite settle.raw\n"
-    append settle ".endc\n.end\n"
-    write_file [file join $folder settle.sp] $settle
     cd $folder
-    ngspice $folder settle.sp
+
+    # SG13G2's MOS stops a few settling runs in a thousand with a timestep
+    # too small, where the VIN monitor snaps during the start; the same run
+    # with shorter steps goes through. Any other fault ends the run.
+    foreach step $settle_steps {
+        set deck $settle
+        append deck [format "tran %.6g %.6g %.6g %s uic\n" [expr {$hold / 2}] $time $first $step]
+        append deck "linearize\nset filetype = ascii\nwrite settle.raw\n"
+        append deck ".endc\n.end\n"
+        write_file [file join $folder settle.sp] $deck
+        if {![catch {ngspice $folder settle.sp} message]} break
+        if {![string match -nocase "*timestep too small*" $message] || $step eq [lindex $settle_steps end]} {
+            error $message
+        }
+        file rename -force [file join $folder settle.log] [file join $folder settle_$step.log]
+    }
 
     # each load's nodes at the end of its hold
     set settled {}

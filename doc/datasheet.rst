@@ -39,9 +39,12 @@ The five blocks are the error amplifier, a PMOS-input folded-cascode OTA;
 the summing and feed-forward amplifiers, each a two-stage Miller amplifier
 with Rc-Cc compensation and resistive feedback; the hv PMOS pass device
 (4.4 mm at 0.5 um) with its sense copies; and a beta-multiplier bias with
-start-up, soft-start ramp and current limit. The summing and feed-forward
-amplifiers with their rppd networks form the drawn core, laid out
-common-centroid and extracted.
+start-up, soft-start ramp and current limit. Every block is drawn: the
+summing and feed-forward amplifiers with their rppd networks form the drawn
+core, and the error amplifier, the pass device and the bias generator are
+leaf cells of their own. Each is extracted with its parallel fingers merged
+and simulated from that extraction in every figure of section 3. The cell
+that places the four and draws the nets between them is not drawn yet.
 
 1.1 Port from the reference design
 ..................................
@@ -463,13 +466,45 @@ The VIN current into a shorted output at both ends of VIN:
 5 Layout and schematics
 -----------------------
 
-The drawn core holds the summing and feed-forward amplifiers with their
-rppd networks, 44,535 um2, DRC clean and LVS matched in run C. Its pairs and
-mirrors are common-centroid with dummies, and the networks Rs1 : Rs2 : Rs3
-and Rff1 : Rff2 are interleaved so that each ratio shares one centroid. The
-plot is made by `make plots` from build/layout/ortrip_core.gds.
+The four leaves are drawn by Magic scripts with the kit's device
+generators and are DRC clean and LVS matched (run G). The table lists their
+areas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Cell
+     - Area
+     - Matching and placement
+   * - ortrip_core
+     - 44,535 um2
+     - pairs and mirrors common-centroid with dummies; Rs1 : Rs2 : Rs3 and
+       Rff1 : Rff2 interleaved so that each ratio shares one centroid
+   * - ortrip_pass
+     - 16,862 um2
+     - 440 fingers of 10 um in 7 rows under one n-well and ring, the sense
+       finger at the centre; TopMetal1 teeth to 17 um VIN and VOUT buses,
+       sized for 120 mA at 125 C
+   * - ortrip_error_amp
+     - 20,215 um2
+     - input pair common-centroid in two rows with dummies in its own well;
+       every resistor from one 1 um by 73.8 um unit, 38 units interdigitated
+       with a dummy at each end; FB, VREFG and VE between VSS lines
+   * - ortrip_bias
+     - 29,655 um2
+     - mirror and comparator pairs side by side; VGP over the VIN wells; FB
+       and VREF at the bottom of the channel beside VSS
+
+The plots are made by `make plots` from the GDS files of `make layout`.
 
 .. image:: plots/ortrip_core_layout.png
+
+.. image:: plots/ortrip_pass_layout.png
+
+.. image:: plots/ortrip_error_amp_layout.png
+
+.. image:: plots/ortrip_bias_layout.png
 
 The five leaf cells are xschem schematics; `make plots` draws each through
 xschem's SVG output. The bias generator's sheet is cut into five panels.

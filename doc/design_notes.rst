@@ -651,7 +651,15 @@ named, unless a note says otherwise.
    taken at 260 us whatever the corner's supply, where the ramp's own climb
    took 400 us plus 400 us a volt above 1.8 V. The figures are the same as
    with the old start to the last digit at fast_hot and slow_cold
-   (regulation, commit 2779134's circuit).
+   (regulation, commit 2779134's circuit). In a clean-clone CI run of
+   commit fd8f49a three of the 160 settling runs at slow_cold (psr sample
+   7, regulation sample 11 at both supplies) still stopped with a timestep
+   too small at 4.3 us, where VIN crossed the monitor's threshold with the
+   samples' mismatch; the same decks run by hand went through with steps of
+   150 or 100 ns, and with 300 fF more on UV the regulation runs did but the
+   psr run did not. A settling run that stops with a timestep too small is
+   now repeated with steps of 150 ns, then 100 ns; any other fault, or a
+   stop at 100 ns, still ends the run.
 
 14.3 Rows moved by drawing
    With every leaf drawn (commit b72f9f6, before the pre_layout=0 of note

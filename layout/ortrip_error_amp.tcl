@@ -704,7 +704,13 @@ reach a IB $east_x
 # channel tracks, each from its first drop to its last
 dict for {key xs} $ends {
     lassign $key channel net
-    track $net [ty $channel $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    track $net [ty $channel $net] $x1 [tcl::mathfunc::max {*}$xs]
+    # inner nets keep their schematic names in the extraction
+    if {$net ni {RAMP IB}} {
+        box values ${x1}um [ty $channel $net]um ${x1}um [ty $channel $net]um
+        label $net c metal3
+    }
 }
 
 # ----------------------------------------------------------------------------
