@@ -102,14 +102,14 @@ alterparam load = 25m
 alterparam dip = 1
 alterparam short_at = 220u
 reset
-tran 20n 250u
+tran 20n 250u 0 50n
 let input_ma = -1e3 * i(vsupply)
 wrdata short_on_low.dat input_ma
 destroy all
 
 alterparam vhigh = 3.3
 reset
-tran 20n 250u
+tran 20n 250u 0 50n
 let input_ma = -1e3 * i(vsupply)
 wrdata short_on_high.dat input_ma
 destroy all
