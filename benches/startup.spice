@@ -35,7 +35,8 @@ rshort  vout 0 {shunt}
 * 0.1 Ohm landing on the VOUT pin at short_at, with a 10 ns edge, while the
 * regulator carries its load; a landing at 1 s never comes
 .param short_at = 1
-bshort  vout 0 i = v(vout) / 0.1 * min(max((time - {short_at}) / 10n, 0), 1)
+vshort  short_on 0 pwl(0 0 {short_at} 0 {short_at + 10n} 1)
+bshort  vout 0 i = v(vout) / 0.1 * v(short_on)
 
 .control
 set wr_singlescale
@@ -102,14 +103,14 @@ alterparam load = 25m
 alterparam dip = 1
 alterparam short_at = 220u
 reset
-tran 20n 250u 0 50n
+tran 20n 250u
 let input_ma = -1e3 * i(vsupply)
 wrdata short_on_low.dat input_ma
 destroy all
 
 alterparam vhigh = 3.3
 reset
-tran 20n 250u 0 50n
+tran 20n 250u
 let input_ma = -1e3 * i(vsupply)
 wrdata short_on_high.dat input_ma
 destroy all

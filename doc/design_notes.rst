@@ -753,3 +753,37 @@ named, unless a note says otherwise.
    Metal1 of a column carries 0.14 mA against 0.15 mA on its own, 0.35 mA
    with the Metal2 above it. Two n-tap strips beside the sense column keep
    every source within 20 um of a tie (LU.a).
+
+14.8 Time of the benches on the drawn leaves
+   Each bench was run once at typical with every leaf drawn (`signoff sim
+   signoff/ortrip.toml BENCH --corner typical --samples 0 --at vdd=1.8`,
+   commit 8ae5d18, startup at the deck of note 14.8's end), four at a time on the eight
+   cores. The times include signoff's own preparation of the netlists, some
+   5 to 10 s a call, which a whole `signoff run` makes once. The runs
+   column counts the runs of one CI pass of signoff/ortrip.toml.
+
+   ============  ======  ==============  ================
+   Bench         Runs    CPU s a run     CPU min in all
+   ============  ======  ==============  ================
+   function      4       107             7.1
+   regulation    128     33              70
+   psr           32      89              47
+   load_step     4       76              5.1
+   stb_loop      4       43              2.9
+   stb_amps      4       51              3.4
+   startup       4       413             28
+   model         4       99              6.6
+   bias_startup  4       40              2.7
+   iq            1       51              0.9
+   ============  ======  ==============  ================
+
+   The startup bench at 410 s a run is the long pole of a pass; its two
+   landing runs take 20 ns steps for their whole 250 us. Steps of at most
+   50 ns away from the landing took a run at typical to 327 s with the same
+   figures within 0.02 mA, but in the clean-clone CI run of commit 248cc3f
+   two of the four runs (typical, fast_hot) stopped with a timestep too
+   small at 219.997 us, where the landing's conductance, a B source ramped
+   by time, has a corner that the steps did not meet. The landing is now
+   ramped by a PWL source, whose corners are breakpoints, at 20 ns steps:
+   every corner ran through (413 s a run, commit 248cc3f with the deck
+   changed).
