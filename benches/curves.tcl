@@ -204,7 +204,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set commit [exec git -C $root describe --always --dirty]
     measure::run {
         foreach curve {load_step startup limit loop psr} {
-            set caption "make plots at $commit from $name, summing and feed-forward amplifiers extracted"
+            set caption "make plots at $commit from $name, every leaf extracted"
             if {$curve eq "psr"} {
                 append caption ", model runs in Icarus"
             }

@@ -135,7 +135,10 @@ every bench carries.
 
 The main loop was run with one element of the board changed at a time
 (`make review-board`, stb_loop at 0.1, 1, 10 and 25 mA, extracted core, no
-mismatch, run E). The table gives the worst phase margin of the four loads.
+mismatch, run E). Those runs had the bias, error amplifier and pass device
+as schematics and were not repeated once they were drawn; with them drawn
+the specification board gives 66.9 degrees at slow_cold (run H). The table
+gives the worst phase margin of the four loads.
 
 .. list-table::
    :header-rows: 1
@@ -194,10 +197,11 @@ the capacitor's resonance sets PSR above 1 MHz.
 
 Every row of the specification is given below with its limit and its worst
 figure over the corners and mismatch samples that were run, from the
-clean-clone CI run of commit 3586083 (run C). "Extracted core" means the
-whole regulator on transistors with the summing and feed-forward amplifiers
-from the extracted layout of the drawn core (capacitance only) and the bias,
-error amplifier and pass device from their schematics; "model" means the
+clean-clone CI run of commit ba063a7 (run H). "Extracted leaves" means the
+whole regulator on transistors with all four leaves (the core, the error
+amplifier, the pass device and the bias generator) from their extracted
+layouts (capacitance only, parallel fingers merged) and the nets between
+them as estimates; "model" means the
 real-number model in Icarus, fitted from block runs of the same corner. The corners are
 typical (tt, 27 C, VIN 1.8 V), slow_cold (ss, -40 C, 1.8 V), slow_hot (ss,
 125 C, 1.8 V) and fast_hot (ff, 125 C, 3.3 V); rows at VIN 1.8 V alone run
@@ -216,156 +220,166 @@ fast_hot at 1.8 V.
    * - VOUT error
      - 25 mA, both ends of VIN, typical
      - at most 2 %
-     - 0.157 %
+     - 0.160 %
      - typical
-     - extracted core
+     - extracted leaves
    * - VOUT error
      - 25 mA, both ends of VIN
      - at most 2 %
-     - 0.194 %
+     - 0.199 %
      - slow_cold
-     - extracted core
+     - extracted leaves
    * - PSR at 1 MHz
      - 25 mA, VIN 1.8 V, 20 mV sine, transient, 8 mismatch samples
      - at least 50 dB
-     - 70.3 dB
+     - 58.3 dB
      - slow_cold, sample 6
-     - extracted core
+     - extracted leaves
    * - PSR crosscheck
      - transient against .ac at 1 MHz
      - at most 2 dB
-     - 0.074 dB
-     - slow_cold, sample 5
-     - extracted core
+     - 0.059 dB
+     - fast_hot, sample 3
+     - extracted leaves
    * - PSR at 10 MHz (stretch)
      - as PSR at 1 MHz
      - at least 40 dB
-     - 31.4 dB, missed
-     - slow_cold, sample 7
-     - extracted core
+     - 30.0 dB, missed
+     - slow_cold, sample 8
+     - extracted leaves
    * - regulation
      - VIN 1.8 to 3.3 V, 0.1 to 25 mA, untrimmed, 3 sigma of 16 samples
      - -2 to 2 %
-     - -0.89 %
-     - slow_hot, VIN 1.8 V
-     - extracted core
+     - 1.18 %
+     - fast_hot, VIN 1.8 V
+     - extracted leaves
    * - load step
      - 0.1 to 25 mA and back, 10 ns edges
      - at most 30 mV
-     - 5.72 mV
-     - slow_cold
-     - extracted core
+     - 5.79 mV
+     - slow_hot
+     - extracted leaves
    * - quiescent current
      - no load, VIN 1.8 V
      - at most 500 uA
-     - 307.7 uA
+     - 306.0 uA
      - typical
-     - extracted core
+     - extracted leaves
    * - phase margin, main loop
      - 0.1, 1, 10 and 25 mA
      - at least 45 deg
-     - 76.4 deg
+     - 66.9 deg
      - slow_cold
-     - extracted core
+     - extracted leaves
    * - phase margin, summing amplifier
      - in its feedback, 0.1 and 25 mA
      - at least 45 deg
-     - 56.4 deg
+     - 62.5 deg
      - fast_hot
-     - extracted core
+     - extracted leaves
    * - phase margin, feed-forward amplifier
      - in its feedback, 0.1 and 25 mA
      - at least 45 deg
-     - 57.4 deg
+     - 58.3 deg
      - typical
-     - extracted core
+     - extracted leaves
    * - start-up
      - 10 us VIN ramp, 0.1 mA, bias included, both ends of VIN
      - at most 200 us
-     - 141.2 us
+     - 150.7 us
      - slow_hot
-     - extracted core
+     - extracted leaves
    * - bias start-up
      - 10 us VIN ramp, within 5 %
      - at most 20 us
-     - 6.87 us
+     - 7.38 us
      - slow_cold
-     - extracted core
+     - extracted leaves
    * - model against transistors
      - PSR at 1 MHz, 25 mA, VIN 1.8 V
      - at most 4 dB
-     - 0.117 dB
-     - fast_hot
-     - model and extracted core
+     - 0.105 dB
+     - slow_cold
+     - model and extracted leaves
    * - model PSR at 1 MHz (own row)
      - 25 mA, VIN 1.8 V, 20 mV sine
      - at least 50 dB
-     - 73.3 dB
-     - slow_hot
+     - 61.9 dB
+     - slow_cold
      - model
    * - model PSR at 1 MHz at typical (own row)
      - 25 mA, VIN 1.8 V, 20 mV sine
      - at least 50 dB
-     - 77.9 dB
+     - 66.5 dB
      - typical
      - model
    * - start-up peak VIN current (own row)
      - 10 us and 1 us ramps, 25 mA start, dip recovery
      - at most 150 mA
-     - 148.1 mA
+     - 147.6 mA
      - slow_cold
-     - extracted core
+     - extracted leaves
    * - start-up peak VOUT (own row)
      - every start and the dip recovery
      - at most 1.224 V
      - 1.2012 V
      - fast_hot
-     - extracted core
+     - extracted leaves
    * - start into 25 mA (own row)
      - 10 us ramp, slower of 1.8 and 3.3 V
      - at most 200 us
-     - 168.1 us
+     - 185.0 us
      - slow_hot
-     - extracted core
+     - extracted leaves
    * - current limit (own row)
      - VOUT shorted by 0.1 Ohm, VIN 3.3 V
      - 60 to 120 mA
-     - 79.0 to 96.2 mA
+     - 78.7 to 96.1 mA
      - slow_hot, fast_hot
-     - extracted core
+     - extracted leaves
    * - current limit at low VIN (own row)
      - VOUT shorted by 0.1 Ohm, VIN 1.8 V
      - at most 120 mA
-     - 80.0 mA
-     - fast_hot
-     - extracted core
+     - 53.9 to 81.3 mA
+     - slow_hot, fast_hot
+     - extracted leaves
    * - start into a short (own row)
      - peak VIN current, either supply
      - at most 150 mA
-     - 127.5 mA
+     - 128.8 mA
      - slow_cold
-     - extracted core
+     - extracted leaves
+   * - short landing on the output (own row)
+     - 0.1 Ohm at the VOUT pin at 25 mA, peak VIN current, either supply
+     - at most 150 mA
+     - 521.3 mA, missed
+     - slow_cold
+     - extracted leaves
    * - limit ringing (own row)
      - fall of the shorted current below its settled value
      - at most 5 %
-     - 3.94 %
-     - typical
-     - extracted core
+     - 0.075 %
+     - slow_cold
+     - extracted leaves
    * - bias window (own row)
      - summing amplifier bias after start-up
      - 5 to 20 uA
-     - 7.0 to 15.2 uA
+     - 6.95 to 15.1 uA
      - slow_cold, fast_hot
-     - extracted core
+     - extracted leaves
 
 The rows of the project's own are held to the limits in the table, which
 come from the design review rather than the specification. The stretch row
-gates nothing. At the nine crossings of the specification's ranges (design
-notes 9, no mismatch) the start-up peak reached 155.7 mA and the limit
-ringing 11.4 %, above their own rows; those stand open.
+gates nothing. The short landing on a regulating output is missed at every
+corner (350.0 to 521.3 mA at VIN 3.3 V, held at the limit 1.6 to 3.9 us
+after the landing; 110.7 to 160.1 mA at 1.8 V) and stands open. At the nine
+crossings of the specification's ranges, run with the bias, error amplifier
+and pass device as schematics (design notes 9, no mismatch), the start-up
+peak reached 155.7 mA and the limit ringing 11.4 %, above their own rows;
+those stand open.
 
 The model's PSR at 1 MHz against the transistors' at each corner is given
-below (run C, model bench).
+below (run H, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -373,24 +387,24 @@ below (run C, model bench).
 
    * - Corner
      - model
-     - extracted core
+     - extracted leaves
      - difference
    * - typical
-     - 77.93 dB
-     - 77.85 dB
-     - 0.082 dB
+     - 66.50 dB
+     - 66.56 dB
+     - 0.058 dB
    * - slow_cold
-     - 73.83 dB
-     - 73.77 dB
-     - 0.055 dB
-   * - slow_hot
-     - 73.29 dB
-     - 73.19 dB
+     - 61.88 dB
+     - 61.98 dB
      - 0.105 dB
+   * - slow_hot
+     - 64.30 dB
+     - 64.31 dB
+     - 0.009 dB
    * - fast_hot, VIN 1.8 V
-     - 76.44 dB
-     - 76.33 dB
-     - 0.117 dB
+     - 68.42 dB
+     - 68.37 dB
+     - 0.044 dB
 
 3.1 Behavioural model
 .....................
@@ -422,7 +436,7 @@ the ports below. It runs in Icarus and passes Verilator's lint.
      - VOUT pin, V
 
 Its parameters are read from the file named by its PARAMS parameter, which
-the model bench writes at each corner from the extracted core's block runs
+the model bench writes at each corner from the extracted leaves' block runs
 (ortrip_model.params in the bench's run folder). The model is the regulated
 level of 2 x VREF plus the untrimmed offset, the line and load tables of DC
 sweeps and a temperature slope, plus the small-signal response
@@ -436,7 +450,7 @@ not modelled.
 4 Curves
 --------
 
-The curves below were drawn by `make plots` from the records of run C. The
+The curves below were drawn by `make plots` from the records of run H. The
 PSR curves are the model's, run in Icarus at 15 frequencies from each
 corner's fitted parameters, with the feed-forward amplifier working and with
 it held still (Af = 0); the dotted curve is the transistors' .ac PSR of the
@@ -467,7 +481,7 @@ The VIN current into a shorted output at both ends of VIN:
 -----------------------
 
 The four leaves are drawn by Magic scripts with the kit's device
-generators and are DRC clean and LVS matched (run G). The table lists their
+generators and are DRC clean and LVS matched (run H). The table lists their
 areas.
 
 .. list-table::

@@ -681,8 +681,10 @@ named, unless a note says otherwise.
    0.5 %, so the cause lies in the folded branch as drawn, not in one
    capacitance, and it is not traced. With every leaf drawn PSR at 1 MHz
    reads 66.6 dB at typical, 62.0 at slow_cold, 64.3 at slow_hot and 74.6
-   at fast_hot (commit b3ddfbf), against 70.3 to 77.8 dB with the three
-   leaves as schematics.
+   at fast_hot with VIN at 3.3 V (commit b3ddfbf), against 70.3 to 77.8 dB
+   with the three leaves as schematics, and 58.3 to 69.5 dB over the 32
+   mismatch runs of the psr row at VIN 1.8 V in the clean-clone CI run of
+   commit ba063a7.
 
 14.4 Start of the drawn bias at slow_cold
    The start to 3.3 V at slow_cold stopped with a timestep too small at
@@ -757,10 +759,11 @@ named, unless a note says otherwise.
 14.8 Time of the benches on the drawn leaves
    Each bench was run once at typical with every leaf drawn (`signoff sim
    signoff/ortrip.toml BENCH --corner typical --samples 0 --at vdd=1.8`,
-   commit 8ae5d18, startup at the deck of note 14.8's end), four at a time on the eight
-   cores. The times include signoff's own preparation of the netlists, some
-   5 to 10 s a call, which a whole `signoff run` makes once. The runs
-   column counts the runs of one CI pass of signoff/ortrip.toml.
+   commit 8ae5d18; startup with the deck of the last paragraph), four at a
+   time on the eight cores. The times include signoff's own preparation of
+   the netlists, some 5 to 10 s a call, which a whole `signoff run` makes
+   once. The runs column counts the runs of one CI pass of
+   signoff/ortrip.toml.
 
    ============  ======  ==============  ================
    Bench         Runs    CPU s a run     CPU min in all

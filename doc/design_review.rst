@@ -11,15 +11,20 @@ Ortrip design review
 The plan was broken by reading it against the specification, working concrete
 cases through it at the worst corner. Each fault below names the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
-it. Figures are from the runs that the README names (C, `bash .ci/run` on
-a clean clone of commit 3586083; B, the crossed-corner scan and the
+it. Figures are from the runs that the README names (H, `bash .ci/run` on
+a clean clone of commit ba063a7, with every leaf drawn, for DR20 to DR32;
+C, `bash .ci/run` on a clean clone of commit 3586083, with the bias, error
+amplifier and pass device still schematics, for the earlier cases; B, the
+crossed-corner scan and the
 design-time runs of the design notes, without mismatch; D, the design-time
 runs of the behavioural model; E, `make review-board`), with the summing
 and feed-forward amplifiers extracted from the drawn core, unless the entry
 says otherwise. Cases R1 and R2 come from a second reading of the plan
 with the specification, made without simulation. DR10 to DR19 come from a
 review of the first cut, run at the four corners and at nine crossed corners,
-and of the revised start-up.
+and of the revised start-up. DR20 to DR27 come from a review of the landing
+with the drawn core, the model and the datasheet, and DR28 to DR32 from a
+reading of the plan for the drawn macro.
 
 2 Faults
 --------
@@ -270,7 +275,7 @@ run is not built yet and the item stands in signoff/pending.
        layout/draw.tcl, with hand-ordered tracks and no router. The core is
        drawn again at about half its area with the feed-forward trim; not
        built yet.
-     - the area of every drawn leaf (run G): pass 16,862 um2, error
+     - the area of every drawn leaf (run H): pass 16,862 um2, error
        amplifier 20,215 um2, bias 29,655 um2 (CU added), core 44,535 um2
        unchanged. The core's redraw is open with the trim.
    * - DR21
@@ -306,7 +311,7 @@ run is not built yet and the item stands in signoff/pending.
      - serious
      - Architecture 12.
      - open: comes with the drawn macro. The lowest current limit at VIN
-       1.8 V is in the datasheet's table (run G).
+       1.8 V, 53.9 mA at slow_hot, is in the datasheet's table (run H).
    * - DR26
      - 0.1 Ohm landing on the VOUT pin at 25 mA draws 0.4 to 0.5 A for
        about 2.5 us.
@@ -317,9 +322,9 @@ run is not built yet and the item stands in signoff/pending.
        reached 342 to 402 mA (design notes 14.6): the peak comes within
        0.2 us, set by the error amplifier's slew and the summing
        amplifier's drive.
-     - startup at every corner (run G): short_on_peak open in
-       signoff/pending with its figures; the current is held at the limit
-       within 0.6 to 4.2 us.
+     - startup at every corner (run H): 350.0 to 521.3 mA at VIN 3.3 V and
+       110.7 to 160.1 mA at 1.8 V, held at the limit 0.6 to 3.9 us after the
+       landing; short_on_peak stands open in signoff/pending.
    * - DR27
      - The sense device is a 4.4 um finger against 10 um fingers, and the
        limit's mirrors are single fingers of 1.4 to 6.25 um.
@@ -327,7 +332,8 @@ run is not built yet and the item stands in signoff/pending.
      - The sense device is one whole finger at the array's centre (1:440)
        with the division in the sense mirror, and the mirrors are 0.5 um
        and 2 um fingers in integer counts (design notes 14.5).
-     - startup: current_limit at every corner (run G).
+     - startup: current_limit 78.7 to 96.1 mA at VIN 3.3 V over the
+       corners, 88.2 mA at typical (run H).
    * - DR28
      - Magic's one transistor a finger makes every run about four times
        slower with all leaves drawn.
@@ -336,8 +342,8 @@ run is not built yet and the item stands in signoff/pending.
        merged netlist is its extracted netlist; the settling start is
        shortened (design notes 14.1, 14.2).
      - the core's figures with and without the merge (design notes 14.1),
-       the bench times on the extracted leaves (design notes 14.8) and the
-       time of run G.
+       the bench times on the extracted leaves (design notes 14.8) and run
+       H: 25.6 minutes and 148 CPU minutes on eight cores.
    * - DR29
      - The macro's bench probes nets that flattening renames and includes a
        second ortrip.

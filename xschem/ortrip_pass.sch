@@ -131,7 +131,9 @@ T {2 uA from VREF over rppd} 420 205 0 0 0.2 0.2 {}
 T {0.75 x MREF, NEAR rises at 0.75 I_LIM
 and throttles the ramp} 795 205 0 0 0.2 0.2 {}
 T {2.5 x MREF, Q rises above 1.25 I_LIM} 1055 205 0 0 0.2 0.2 {}
-T {0.89 uA, sets I_LIM near 90 mA} 1395 205 0 0 0.2 0.2 {}
+T {0.89 uA: I_LIM 88 mA at typical, 79 to 96 mA
+over the corners at VIN 3.3 V (startup,
+CI run of commit ba063a7)} 1395 205 0 0 0.2 0.2 {}
 T {one way into LIM,
 only above 1.25 I_LIM} 1210 35 0 0 0.2 0.2 {}
 T {50 kOhm, zero of the limit

@@ -41,68 +41,80 @@ The macro has five pins.
 ## 3 Results
 
 The table gives the worst figure of each row over the corners and mismatch
-samples that were run. Every run simulates the summing and feed-forward
-amplifiers as extracted from the drawn core (capacitance only; signoff
-labels the rows "on the schematic" because the bias, error amplifier and
-pass device stay schematics). The board of the specification is in every
+samples that were run. Every leaf is drawn (the summing and feed-forward
+amplifiers in the core, the error amplifier, the pass device and the bias
+generator), and every run simulates the whole regulator from the leaves'
+extracted layouts (capacitance only, parallel fingers merged). Only the
+nets between the leaves are still estimates, because the macro cell that
+draws them is not drawn yet. The board of the specification is in every
 bench. The runs are:
 
-- (C) `bash .ci/run` on a clean clone of commit 3586083, with nothing but
+- (H) `bash .ci/run` on a clean clone of commit ba063a7, with nothing but
   the shared folder beside it, an empty HOME and CI=true, on eight cores:
-  1926 s (32.1 minutes), signoff/ortrip.toml ending `SIGNOFF PASS` and
-  signoff/ortrip_core.toml `SIGNOFF OPEN` (its 'tool:' row), the planted
-  faults all caught. Every figure of the table comes from run C. A last
-  clean-clone run of commit 5a4f472, after review mends that change no
-  figure, ended the same way in 1964 s (32.7 minutes) with every row
-  figure equal to run C's.
-- (B) `make crossed` at the nine crossed corners, without mismatch, and the
-  design-time runs of the start-up and limit (design notes, sections 8 and
-  9).
-- (D) the design-time runs of the behavioural model and its planted fault
-  (design notes, section 11), and (E) `make review-board`, the main loop on
-  other boards (datasheet, section 2.1).
+  exit 0 in 25.6 minutes and 148 CPU minutes, signoff/ortrip.toml and
+  signoff/ortrip_macro.toml ending `SIGNOFF OPEN` on their open rows, the
+  four leaf configurations `SIGNOFF PASS`, every planted fault caught.
+  Every figure of the table comes from run H.
+- (F) the design-time runs of the drawn leaves (design notes, section 14):
+  the merge, the settling start, the supply rejection lost and won back in
+  drawing, the short landing and its three attempts, and the bench times.
+- (B), (D) and (E) as in the datasheet: the crossed corners, the model's
+  design-time runs and the boards, all run with the leaves as schematics.
 
-The core itself is DRC clean and LVS matched (48 devices, 12 ports),
-44,535 um2 in area, with 1027 fF of extracted wiring (run C).
+The four leaves are DRC clean and LVS matched in every configuration of
+run H; their areas are 44,535 um2 (core), 16,862 um2 (pass device),
+20,215 um2 (error amplifier) and 29,655 um2 (bias generator).
 
 | Row | Limit | Worst | Bench, corner |
 |-----|-------|-------|---------------|
-| function_typical | at most 2 % | 0.157 % | function, typical |
-| function | at most 2 % | 0.194 % | function, slow_cold |
-| psr_1mhz | at least 50 dB | 70.3 dB | psr, slow_cold, sample 6 of 8 |
-| psr_crosscheck | at most 2 dB | 0.074 dB | psr, slow_cold, sample 5 |
-| psr_10mhz (stretch) | at least 40 dB | 31.4 dB, missed | psr, slow_cold, sample 7 |
-| regulation (3 sigma) | -2 to 2 % | -0.89 % | regulation, slow_hot, VIN 1.8 V, 16 samples |
-| load_step | at most 30 mV | 5.72 mV | load_step, slow_cold |
-| iq | at most 500 uA | 307.7 uA | iq, typical |
-| pm_loop | at least 45 deg | 76.4 deg | stb_loop, slow_cold |
-| pm_sum_amp | at least 45 deg | 56.4 deg | stb_amps, fast_hot |
-| pm_ff_amp | at least 45 deg | 57.4 deg | stb_amps, typical |
-| startup | at most 200 us | 141.2 us | startup, slow_hot |
-| bias_startup | at most 20 us | 6.87 us | bias_startup, slow_cold |
-| model_psr | at most 4 dB | 0.117 dB | model, fast_hot (model 76.44 dB, transistors 76.33 dB) |
-| pm_core_amps (core) | at least 45 deg | 56.4 deg | stb_amps, fast_hot; open as a 'tool:' row |
-| model_psr_own | at least 50 dB | 73.3 dB | model, slow_hot (the model in Icarus) |
-| model_psr_own_typical | at least 50 dB | 77.9 dB | model, typical |
-| start_input_peak | at most 150 mA | 148.1 mA | startup, slow_cold |
+| function_typical | at most 2 % | 0.160 % | function, typical |
+| function | at most 2 % | 0.199 % | function, slow_cold |
+| psr_1mhz | at least 50 dB | 58.3 dB | psr, slow_cold, sample 6 of 8 |
+| psr_crosscheck | at most 2 dB | 0.059 dB | psr, fast_hot, sample 3 |
+| psr_10mhz (stretch) | at least 40 dB | 30.0 dB, missed | psr, slow_cold, sample 8 |
+| regulation (3 sigma) | -2 to 2 % | 1.18 % | regulation, fast_hot, VIN 1.8 V, 16 samples |
+| load_step | at most 30 mV | 5.79 mV | load_step, slow_hot |
+| iq | at most 500 uA | 306.0 uA | iq, typical |
+| pm_loop | at least 45 deg | 66.9 deg | stb_loop, slow_cold |
+| pm_sum_amp | at least 45 deg | 62.5 deg | stb_amps, fast_hot |
+| pm_ff_amp | at least 45 deg | 58.3 deg | stb_amps, typical |
+| startup | at most 200 us | 150.7 us | startup, slow_hot |
+| bias_startup | at most 20 us | 7.38 us | bias_startup, slow_cold |
+| model_psr | at most 4 dB | 0.105 dB | model, slow_cold (model 61.88 dB, transistors 61.98 dB) |
+| pm_core_amps (ortrip_core) | at least 45 deg | 58.3 deg | stb_amps, typical |
+| pm_loop (ortrip_error_amp) | at least 45 deg | 66.9 deg | stb_loop, slow_cold |
+| load_step (ortrip_pass) | at most 30 mV | 5.79 mV | load_step, slow_hot |
+| bias_startup (ortrip_bias) | at most 20 us | 7.38 us | bias_startup, slow_cold |
+| psr_1mhz (ortrip_macro) | at least 50 dB | 72.3 dB on the schematic | psr, slow_cold, no mismatch; open until the macro is drawn |
+| model_psr_own | at least 50 dB | 61.9 dB | model, slow_cold (the model in Icarus) |
+| model_psr_own_typical | at least 50 dB | 66.5 dB | model, typical |
+| start_input_peak | at most 150 mA | 147.6 mA | startup, slow_cold |
 | start_vout_peak | at most 1.224 V | 1.2012 V | startup, fast_hot |
-| load_start | at most 200 us | 168.1 us | startup, slow_hot (25 mA at 1.8 V; 159.1 us at 3.3 V) |
-| current_limit | 60 to 120 mA | 79.0 to 96.2 mA | startup |
-| current_limit_low_vin | at most 120 mA | 80.0 mA | startup, fast_hot |
-| short_input_peak | at most 150 mA | 127.5 mA | startup, slow_cold |
-| limit_ringing | at most 5 % | 3.94 % | startup, typical |
-| bias_window | 5 to 20 uA | 7.0 to 15.2 uA | bias_startup |
+| load_start | at most 200 us | 185.0 us | startup, slow_hot |
+| current_limit | 60 to 120 mA | 78.7 to 96.1 mA | startup (88.2 mA at typical) |
+| current_limit_low_vin | at most 120 mA | 81.3 mA | startup, fast_hot (53.9 mA at slow_hot) |
+| short_input_peak | at most 150 mA | 128.8 mA | startup, slow_cold |
+| short_on_peak | at most 150 mA | 521.3 mA, missed | startup, slow_cold (350.0 to 521.3 mA at 3.3 V, 110.7 to 160.1 mA at 1.8 V) |
+| limit_ringing | at most 5 % | 0.075 % | startup, slow_cold |
+| bias_window | 5 to 20 uA | 6.95 to 15.1 uA | bias_startup |
 
 Rows from model_psr_own down are the project's own. The model's own row
 holds the model's PSR at 1 MHz, fitted from the block runs of the same
 corner, to the specification's 50 dB, and its typical run is the row that
-the planted fault rs3_units_strapped aims at: it drops to 44.3 dB at
-typical (40.0 dB at slow_hot). The stretch row psr_10mhz gates nothing and
-is missed at every corner. signoff/pending lists it, the core's row, which
-the sign-off tool holds open while the rest of the regulator around the
-core is undrawn, the start-up peak and limit ringing that the cold crossed
-corners miss (run B: 155.7 mA, 11.4 % and 7.0 %), and the time of a CI
-pass, 32.1 minutes against the 30 minutes aimed at.
+the planted fault rs3_units_strapped aims at. short_on_peak, a 0.1 Ohm
+short landing on the VOUT pin while the regulator carries 25 mA, is missed
+at every corner: the current peaks within 0.2 us, before the limit can act,
+and three attempts on the limit's speed did not bring it near 150 mA
+(design notes 14.6). The stretch row psr_10mhz gates nothing and is missed
+at every corner. signoff/pending lists both, the macro's row and layout,
+and the start-up peak and limit ringing that the cold crossed corners
+missed with the schematic leaves (run B).
+
+Drawing the leaves cost supply rejection: PSR at 1 MHz was 70.3 to 77.8 dB
+over the corners with the bias, error amplifier and pass device as
+schematics, and is 58.3 to 69.5 dB over the corners and mismatch samples of run H with them drawn, after the bias channel was
+reordered to keep VIN-borne tracks away from FB and VREF (design notes
+14.3).
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics with
 the source of each figure, the port from the reference design, the boards
@@ -129,10 +141,14 @@ its self-checking testbench in Icarus.
 
 `signoff` is a tool this project needs: it runs the benches over corners and
 mismatch and holds each figure to the specification. Only a last line of
-`SIGNOFF PASS` is signed off. At present the regulator's configuration,
-signoff/ortrip.toml, ends `SIGNOFF PASS`, and the drawn core's,
-signoff/ortrip_core.toml, ends `SIGNOFF OPEN` on its 'tool:' row; the
-project's own items of signoff/pending stay open beside them.
+`SIGNOFF PASS` is signed off. Each drawn leaf has a configuration of its
+own (ortrip_core, ortrip_error_amp, ortrip_pass and ortrip_bias), which
+checks all four leaves for DRC and LVS and holds one locked row on its
+leaf; the four end `SIGNOFF PASS` in run H. The regulator's configuration,
+signoff/ortrip.toml, ends `SIGNOFF OPEN` on the project's own row
+short_on_peak, and the macro's, signoff/ortrip_macro.toml, ends
+`SIGNOFF OPEN` because the macro cell is not drawn yet; the project's own
+items of signoff/pending stay open beside them.
 
 ## 6 Requirements
 
@@ -148,9 +164,9 @@ rsvg-convert (Debian's librsvg2-bin).
 |--------|----------|
 | xschem/ | the five leaf cells, one .sch and .sym each |
 | spice/ | ortrip_core (summing and feed-forward amplifiers), ortrip_open and ortrip |
-| layout/ | the Magic script of the drawn core, its EXTBlock step and the layout and schematic plots |
+| layout/ | the Magic script of each drawn leaf, the drawing primitives they share, the merged extraction, the EXTBlock step and the layout and schematic plots |
 | model/ | the real-number SystemVerilog model, its testbenches and the Tcl that fits it |
 | benches/ | one ngspice deck a bench, the board, the bench runner, the measurement scripts and the curves |
-| signoff/ | the two configurations, the locked limits and the pending list |
+| signoff/ | the six configurations, the locked limits and the pending list |
 | tests/ | the project's tests, with cases/ and faults/ (planted-fault patches) |
 | doc/ | the datasheet, the design review table, the design notes and the plots |
