@@ -790,3 +790,11 @@ named, unless a note says otherwise.
    ramped by a PWL source, whose corners are breakpoints, at 20 ns steps:
    every corner ran through (413 s a run, commit 248cc3f with the deck
    changed).
+
+   Whole passes of `bash .ci/run` on clean clones, eight cores: commit
+   ba063a7 in 25.6 minutes and 148 CPU minutes, and commit 0b5dde3 (the
+   same circuits and benches, documents changed) in 29.4 minutes and 171
+   CPU minutes, with five settling runs repeated at shorter steps against
+   two, and the same figures to four digits. A pass is within the aim of
+   30 minutes and 200 CPU minutes, but by little; the regulation bench's
+   128 runs and psr's 32 are two thirds of its time.

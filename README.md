@@ -54,7 +54,9 @@ bench. The runs are:
   exit 0 in 25.6 minutes and 148 CPU minutes, signoff/ortrip.toml and
   signoff/ortrip_macro.toml ending `SIGNOFF OPEN` on their open rows, the
   four leaf configurations `SIGNOFF PASS`, every planted fault caught.
-  Every figure of the table comes from run H.
+  Every figure of the table comes from run H. The same check on a clean
+  clone of commit 0b5dde3, which changes documents only, ended the same way
+  in 29.4 minutes and 171 CPU minutes with the same figures to four digits.
 - (F) the design-time runs of the drawn leaves (design notes, section 14):
   the merge, the settling start, the supply rejection lost and won back in
   drawing, the short landing and its three attempts, and the bench times.
