@@ -798,3 +798,12 @@ named, unless a note says otherwise.
    two, and the same figures to four digits. A pass is within the aim of
    30 minutes and 200 CPU minutes, but by little; the regulation bench's
    128 runs and psr's 32 are two thirds of its time.
+
+14.9 Finger counts of the drawn error amplifier
+   The error amplifier was drawn with wider fingers than its schematic gave
+   for some devices (MT 14 of 20 um against 56 of 5 um, MT2 7 against 28,
+   M4 and M5 16 of 10 um against 20 of 8 um, MB1 8, MB2 and MB3 2, M8 and
+   M9 6, M10 and M11 3, MB5 3). LVS matched on total width, but the
+   schematic would have simulated other diffusion areas than the layout.
+   The schematic now gives the drawn counts, so that both describe the same
+   devices.
