@@ -136,9 +136,11 @@ every bench carries.
 The main loop was run with one element of the board changed at a time
 (`make review-board`, stb_loop at 0.1, 1, 10 and 25 mA, extracted core, no
 mismatch, run E). Those runs had the bias, error amplifier and pass device
-as schematics and were not repeated once they were drawn; with them drawn
-the specification board gives 66.9 degrees at slow_cold (run H). The table
-gives the worst phase margin of the four loads.
+as schematics. With all four leaves drawn the specification board gives
+66.9 degrees at slow_cold (run H), and the 2.2 uF board was run again at
+slow_cold alone (run K, its stb_loop bench of `make review-board` on
+commit 1fe20d4, every leaf extracted, no mismatch). The table gives the
+worst phase margin of the four loads.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +156,8 @@ gives the worst phase margin of the four loads.
      - 0.98 MHz
    * - 2.2 uF
      - 62.6 deg
-     - 55.8 deg
+     - 55.8 deg; fails the 45 deg margin with every leaf drawn, 42.7 deg
+       at 25 mA with the crossing at 1.60 MHz (run K)
      - 1.67 MHz
    * - 10 uF
      - not run: the settling start stopped on a timestep too small at
@@ -182,14 +185,12 @@ gives the worst phase margin of the four loads.
      - 76.4 deg
      - 0.98 MHz
 
-The loop keeps at least 55.8 degrees on every board that was run, so a
-capacitor from 2.2 to 10 uF with 2 to 50 mOhm of ESR and up to 1 nH of ESL,
-behind force and sense traces of 0.5 to 10 mm, may be used where phase
-margin alone matters. The trace length leaves the margin unchanged because
-the force trace is in series with the pass device's high output impedance
-and the sense trace carries no current. Supply rejection was not run on
-these boards: the cancellation is set for the specification's board, and
-the capacitor's resonance sets PSR above 1 MHz.
+Only the specification's board is supported. With every leaf drawn the
+2.2 uF board falls below the 45 degree margin at slow_cold, and the other
+boards were not run again with them drawn, so the table does not give
+their margins as drawn. Supply rejection was not run on these boards: the
+cancellation is set for the specification's board, and the capacitor's
+resonance sets PSR above 1 MHz.
 
 
 3 Electrical characteristics

@@ -301,9 +301,9 @@ run is not built yet and the item stands in signoff/pending.
    * - DR24
      - The datasheet claims boards beyond the combinations run.
      - serious
-     - Run the combined boards at the four corners, or narrow the claim.
-     - open: the datasheet's board section still gives run E's one-at-a-time
-       changes at typical and slow_cold, and says so.
+     - Claim narrowed to the specification's board.
+     - closed: the 2.2 uF board keeps 42.7 degrees at slow_cold, every
+       leaf drawn (datasheet run K); other boards were not rerun drawn.
    * - DR25
      - The datasheet lacks dropout, separate line and load regulation,
        noise, PSR over load and VIN, absolute maximum ratings, pin
